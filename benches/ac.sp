@@ -9,7 +9,7 @@ op
 
 * headroom
 let vds_m1 = v(xdut.xcore.x1) - v(iin)
-let booster_headroom = v(vdd) - v(xdut.xcore.xrgc.gate)
+let booster_headroom = v(vdd) - v(xdut.xcore.gate)
 let output_common = (v(outp) + v(outn))/2
 let icancel = @r.xdut.xdcloop.xrs.rbody[i]*1e6
 echo "m1_vds_v = $&vds_m1"

@@ -1,7 +1,5 @@
 dcloop closed loop around the core: phase margin, high-pass corner and operating point
 .include ../cells/bias.spice
-.include ../cells/rgc.spice
-.include ../cells/gain.spice
 .include ../cells/wires.spice
 .include ../cells/core.spice
 .include ../cells/replica.spice
@@ -14,13 +12,13 @@ vsupply_loop vdd_loop 0 {vdd}
 venable en_source 0 {vdd}
 renable en_source en 1k
 iref vdd ibias 20u
-xbias ibias en nb pb vdd 0 bias
+xbias ibias en nb pb nbf pbf vdd 0 bias
 
 * photodiode, core and replica
 cpd pd 0 0.3p
 ipd pd 0 dc {iavg} ac 0
 rpd pd iin 20
-xcore iin tia nb pb en vdd 0 core
+xcore iin tia nbf pbf en vdd 0 core
 xreplica vref nb pb en vdd 0 replica
 xwtop iin tia vref 0 0 0 0 0 0 nb pb 0 wires_top
 

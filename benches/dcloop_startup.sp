@@ -1,7 +1,5 @@
 dcloop start-up around the core: settling after the supply ramp and after en is low for 1 us
 .include ../cells/bias.spice
-.include ../cells/rgc.spice
-.include ../cells/gain.spice
 .include ../cells/wires.spice
 .include ../cells/core.spice
 .include ../cells/replica.spice
@@ -13,13 +11,13 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 venable en_source 0 pwl(0 0 1u {vdd} 16u {vdd} 16.02u 0 17u 0 17.02u {vdd})
 renable en_source en 1k
 iref vdd ibias 20u
-xbias ibias en nb pb vdd 0 bias
+xbias ibias en nb pb nbf pbf vdd 0 bias
 
 * photodiode, core, replica and loop
 cpd pd 0 0.3p
 ipd pd 0 dc {iavg}
 rpd pd iin 20
-xcore iin tia nb pb en vdd 0 core
+xcore iin tia nbf pbf en vdd 0 core
 xreplica vref nb pb en vdd 0 replica
 xwtop iin tia vref 0 0 0 0 0 0 nb pb 0 wires_top
 xloop tia vref iin nb pb en vdd 0 dcloop

@@ -1,11 +1,19 @@
 * bias: nfet reference diode on ibias, pfet diode line from an nfet mirror, both clamped off while en is low
-.subckt bias ibias en nb pb vdd vss
+* nbf and pbf are the same lines behind 100 kohm and 2 pF for the devices that feed the core's input,
+* because a 32-to-1 mirror would otherwise put the diode's noise on iin
+.subckt bias ibias en nb pb nbf pbf vdd vss
 
 * reference diodes
 xrin ibias nb vss sky130_fd_pr__res_high_po W=1 L=5 $ 2 kohm, keeps the pin apart from nb
 xmn nb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmm pb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* filtered lines for the core
+xrnf nb nbf vss sky130_fd_pr__res_high_po W=1 L=306 $ 100 kohm
+xcnf nbf vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
+xrpf pb pbf vss sky130_fd_pr__res_high_po W=1 L=306
+xcpf pbf vdd sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * enable
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

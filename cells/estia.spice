@@ -3,8 +3,6 @@
 * with a start-up offset search through a 6-bit trim dac
 
 .include bias.spice
-.include rgc.spice
-.include gain.spice
 .include core.spice
 .include replica.spice
 .include dcloop.spice
@@ -16,10 +14,10 @@
 .include wires.spice
 
 .subckt estia iin ibias clk rst_n en outp outn done trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
-xbias ibias en nb pb vdd vss bias
+xbias ibias en nb pb nbf pbf vdd vss bias
 
 * signal path
-xcore iin tia nb pb en vdd vss core
+xcore iin tia nbf pbf en vdd vss core
 xs2d tia vref s2dp s2dn trimp trimn nb vdd vss s2d
 xbuffer s2dp s2dn outp outn nb vdd vss buffer
 

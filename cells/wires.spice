@@ -1,9 +1,6 @@
 * estimated wire loads, the only place where they are set
-* the drawn core drops wires_core and the iin and tia entries of wires_top
-
-.subckt wires_core x1 vss
-cx1 x1 vss 5f
-.ends wires_core
+* iin and tia estimate the routing outside the core, to the photodiode pad, the cancellation source,
+* the converter and the ota
 
 .subckt wires_top iin tia vref s2dp s2dn trimp trimn outp outn nb pb vss
 ciin iin vss 20f

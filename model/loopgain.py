@@ -1,9 +1,10 @@
-"""Loop gain and phase margin of the local loops, by double injection at a cut device terminal.
+"""Loop gain and phase margin of the local loops, by double injection at a cut gate.
 
 The template's own signal sources must take their AC magnitude from the parameter ac_input, which is set to
-zero for the injections. Each loop is cut at one device terminal inside its cell, between the net x and the terminal's side y. A voltage
+zero for the injections. Each loop is cut at the gate of one device inside its cell, found by the nets on its
+terminals, between the gate net x and the gate's side y. A voltage
 injection gives Tv = -v(x)/v(y) and a
-current injection gives Ti = (1 - i)/i, with i the current through the cut towards the device. The loop gain
+current injection gives Ti = (1 - i)/i, with i the current through the cut towards the devices. The loop gain
 T = (Tv Ti - 1)/(Tv + Ti + 2) is minus the return over the injection, so negative feedback reads positive at
 low frequency. The phase is unwrapped from the lowest frequency, taken there within -270 to 90 degrees, so
 positive feedback reads a margin near or below 0 degrees.
@@ -31,17 +32,16 @@ FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|failed to|cannot open|timestep
 class Loop:
     name: str
     cell: str
-    device: str
-    terminal: int
+    nets: tuple
     path: str = ""
 
 
-# where each loop is cut: the gate of the common-gate device, the gate of the gain stage's device, and the
-# gate of the ota device on tia
+# where each loop is cut, by drain, gate and source: the common-gate device, the gain stage's device, and the
+# ota's input device on tia
 LOOPS = {
-    "rgc": Loop("rgc", "rgc", "xm1", 2),
-    "gain": Loop("gain", "gain", "xm3", 2),
-    "cancel": Loop("cancel", "dcloop", "xm2", 2),
+    "rgc": Loop("rgc", "core", ("x1", "gate", "iin")),
+    "gain": Loop("gain", "core", ("tia", "x1", "vss")),
+    "cancel": Loop("cancel", "dcloop", ("foldr", "tiagate", "tr")),
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -77,7 +77,7 @@ def margin(frequency, gain):
 def build_deck(cells_text, header, folder, template, loops):
     probed, nets = cells_text, {}
     for loop in loops:
-        probed, nets[loop.name] = netlist.insert_probe(probed, loop.cell, loop.device, loop.terminal, loop.name)
+        probed, nets[loop.name] = netlist.insert_probe(probed, loop.cell, loop.nets, loop.name)
     (folder / "cells_probed.spice").write_text(probed)
     bench = netlist.expand(template, drop=netlist.subcircuit_names(cells_text), root=ROOT)
     body = [line for line in bench[1:] if line.strip().lower() != ".end"]
@@ -131,7 +131,7 @@ def parse_loops(words):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase margins by double injection, run by the sign-off runner")
     parser.add_argument("template", type=Path, help="testbench deck; its own .control runs first")
-    parser.add_argument("loops", nargs="+", help="NAME:INSTANCE_PATH, for example rgc:xdut.xcore.xrgc")
+    parser.add_argument("loops", nargs="+", help="NAME:INSTANCE_PATH, for example rgc:xdut.xcore")
     arguments = parser.parse_args(argv)
     loops = parse_loops(arguments.loops)
     folder = Path(os.environ["SIGNOFF_DIR"])

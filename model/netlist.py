@@ -53,35 +53,36 @@ def expand(path, drop=(), seen=None, root=None):
     return lines
 
 
-def insert_probe(text, cell, device, terminal, suffix):
-    """Cut one terminal of a device inside a subcircuit and put a zero-volt source and a zero-amp source there.
+def insert_probe(text, cell, nets, suffix):
+    """Cut the gate of every MOS device inside a subcircuit whose drain, gate and source are the given nets.
 
-    The source vprobe_SUFFIX runs from the original net (x, the side that drives the device) to the cut
-    terminal (y), and iprobe_SUFFIX feeds x. Their AC values are the parameters vinj_SUFFIX and iinj_SUFFIX.
-    Returns the new text and the original net's name.
+    nets is (drain, gate, source); drain and source may appear in either order, as extraction may give them.
+    Devices are found by their nets, not their names, because an extracted layout renumbers its devices and
+    may split one multi-finger device into several. The source vprobe_SUFFIX runs from the original gate net
+    (x, the side that drives the devices) to the cut gates (y), and iprobe_SUFFIX feeds x. Their AC values
+    are the parameters vinj_SUFFIX and iinj_SUFFIX. Returns the new text and the gate net's name.
     """
-    lines, inside, found, net = logical_lines(text), False, False, None
+    drain, gate, source = (net.lower() for net in nets)
+    lines, inside, found = logical_lines(text), False, 0
     result = []
     for line in lines:
         words = line.split()
         first = words[0].lower() if words else ""
         if first == ".subckt" and len(words) > 1:
             inside = words[1].lower() == cell.lower()
-        if inside and first == device.lower():
-            if found:
-                raise ValueError(f"device {device} appears twice in {cell}")
-            positional = [word for word in words if "=" not in word]
-            if terminal < 1 or terminal > len(positional) - 2:
-                raise ValueError(f"device {device} in {cell} has no terminal {terminal}")
-            net, found = words[terminal], True
-            words[terminal] = f"{net}_probe_{suffix}"
-            line = " ".join(words)
+        positional = [word for word in words if "=" not in word]
+        if inside and first[:1] in "xm" and len(positional) >= 6 and "fet" in positional[5].lower():
+            terminals = [word.lower() for word in positional[1:4]]
+            if terminals[1] == gate and {terminals[0], terminals[2]} == {drain, source}:
+                words[2] = f"{positional[2]}_probe_{suffix}"
+                line = " ".join(words)
+                found += 1
         if inside and first == ".ends":
             if found:
-                result.append(f"vprobe_{suffix} {net} {net}_probe_{suffix} dc 0 ac {{vinj_{suffix}}}")
-                result.append(f"iprobe_{suffix} 0 {net} dc 0 ac {{iinj_{suffix}}}")
+                result.append(f"vprobe_{suffix} {gate} {gate}_probe_{suffix} dc 0 ac {{vinj_{suffix}}}")
+                result.append(f"iprobe_{suffix} 0 {gate} dc 0 ac {{iinj_{suffix}}}")
             inside = False
         result.append(line)
     if not found:
-        raise ValueError(f"no device {device} in subcircuit {cell}")
-    return "\n".join(result) + "\n", net
+        raise ValueError(f"no MOS device in subcircuit {cell} with drain {drain}, gate {gate} and source {source}")
+    return "\n".join(result) + "\n", gate

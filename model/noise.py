@@ -3,7 +3,7 @@
 The testbench's log gives the midband transimpedance (zt_mid_ohm). Its parts file is ngspice's print of the
 integrated noise plot: onoise_total for the whole circuit and onoise_total followed by a device's name for each
 device and each of its mechanisms. Devices add as powers, so a group's share is the sum of its devices' squares
-over the total's square. The bias lines' sources are the bias block and the resistors that filter its lines.
+over the total's square. The bias lines' sources are the bias block, with the filters of its lines.
 """
 
 import argparse
@@ -16,7 +16,7 @@ from model.records import RecordError, report
 
 GROUPS = {
     "replica": r"\.xdut\.xreplica\.",
-    "bias": r"\.xdut\.xbias\.|\.xr[np]f\.",
+    "bias": r"\.xdut\.xbias\.",
     "core": r"\.xdut\.xcore\.",
     "dcloop": r"\.xdut\.xdcloop\.",
     "s2d": r"\.xdut\.xs2d\.",

@@ -67,6 +67,7 @@ CELL = """* test cell
 .subckt amp in out vdd vss
 xm1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrf out in vss sky130_fd_pr__res_high_po W=1 L=10
 xr1 vdd out vss sky130_fd_pr__res_high_po W=1 L=10
 .ends amp
 .subckt other in out vdd vss
@@ -74,21 +75,39 @@ xm1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2
 .ends other
 """
 
+# an extracted view: renumbered, one device split in two with drain and source exchanged in one
+EXTRACTED = """.subckt amp in out vdd vss
+X0 out in vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=0.5 l=0.15
+X1 vss in out vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=0.5 l=0.15
+X2 vdd in out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+"""
 
-def test_probe_cuts_the_named_terminal_only():
-    text, net = netlist.insert_probe(CELL, "amp", "xm1", 2, "gain")
+
+def test_probe_cuts_the_gate_of_the_device_on_those_nets_only():
+    text, net = netlist.insert_probe(CELL, "amp", ("out", "in", "vss"), "gain")
     assert net == "in"
     assert "xm1 out in_probe_gain vss vss" in text
+    assert "xrf out in vss" in text
     assert "vprobe_gain in in_probe_gain dc 0 ac {vinj_gain}" in text
     assert "iprobe_gain 0 in dc 0 ac {iinj_gain}" in text
     other = text[text.index(".subckt other"):]
     assert "probe" not in other and "xm1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2" in other
 
 
-@pytest.mark.parametrize("cell, device, terminal", [("amp", "xm9", 2), ("absent", "xm1", 2), ("amp", "xm1", 9)])
-def test_probe_on_a_missing_place_fails(cell, device, terminal):
+def test_probe_cuts_every_finger_of_an_extracted_device():
+    text, _ = netlist.insert_probe(EXTRACTED, "amp", ("out", "in", "vss"), "gain")
+    assert "X0 out in_probe_gain vss vss" in text
+    assert "X1 vss in_probe_gain out vss" in text
+    assert "X2 vdd in out vdd" in text
+    assert text.count("vprobe_gain") == 1
+
+
+@pytest.mark.parametrize("cell, nets", [("amp", ("out", "vdd", "vss")), ("absent", ("out", "in", "vss")),
+                                        ("amp", ("vdd", "in", "out"))])
+def test_probe_on_a_missing_place_fails(cell, nets):
     with pytest.raises(ValueError):
-        netlist.insert_probe(CELL, cell, device, terminal, "gain")
+        netlist.insert_probe(CELL, cell, nets, "gain")
 
 
 def test_expand_drops_listed_cells(tmp_path):

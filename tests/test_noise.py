@@ -7,13 +7,13 @@ from model.records import RecordError
 
 PARTS = """inoise_total = 1.000000e-02
 onoise_total = {total:.6e}
-onoise_total.m.xdut.xcore.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt = {core:.6e}
-onoise_total.m.xdut.xcore.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt.id = {core:.6e}
-onoise_total.m.xdut.xcore.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf = 0.000000e+00
+onoise_total.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt = {core:.6e}
+onoise_total.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt.id = {core:.6e}
+onoise_total.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf = 0.000000e+00
 onoise_total_r.xdut.xreplica.xrlp.rbody = {replica:.6e}
 onoise_total_r.xdut.xreplica.xrlp.rbody_thermal = {replica:.6e}
-onoise_total_r.xdut.xcore.xrgc.xrnf.rbody = {filter:.6e}
-onoise_total_r.xdut.xcore.xrgc.xrnf.rbody_thermal = {filter:.6e}
+onoise_total_r.xdut.xbias.xrnf.rbody = {filter:.6e}
+onoise_total_r.xdut.xbias.xrnf.rbody_thermal = {filter:.6e}
 onoise_total_rbias = {bench:.6e}
 onoise_total_rbias_thermal = {bench:.6e}
 """
@@ -36,7 +36,7 @@ def test_input_referred_noise_and_shares(tmp_path):
     assert figures["in_ua"] == pytest.approx(total / 950 * 1e6, rel=1e-5)
     assert figures["share_replica_pct"] == pytest.approx(100 * 1e-8 / total ** 2, rel=1e-4)
     assert figures["share_bias_pct"] == pytest.approx(100 * 4e-8 / total ** 2, rel=1e-4)
-    assert figures["share_core_pct"] == pytest.approx(100 * 13e-8 / total ** 2, rel=1e-4)
+    assert figures["share_core_pct"] == pytest.approx(100 * 9e-8 / total ** 2, rel=1e-4)
 
 
 @pytest.mark.parametrize("core, replica", [(4e-4, 1e-4), (1e-4, 4e-4)])
