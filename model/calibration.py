@@ -1,9 +1,11 @@
 """Offsets, search time and final code of the calibration testbench.
 
-Columns of the record: time, vdiff (v(outp) - v(outn)), rst_n, strobe, done and trim0 to trim5. Offsets are
-magnitudes of the mean differential output in 200 ns windows, taken for each run before any worst case: just
-before the first strobe (code 32, untrimmed), just after done (dark, trimmed) and at the end of the record
-(trimmed, under the light the deck switches on after the dark window).
+Columns of the record: time, vdiff (v(outp) - v(outn)), rst_n, strobe, done, trim0 to trim5 and light (the
+average photocurrent in mA, as a voltage). The light steps from dark to 200 uA once after done and back to dark
+once. Offsets are magnitudes of the mean differential output in 200 ns windows, taken for each run before any
+worst case: just before the first strobe (code 32, untrimmed), just after done (dark, trimmed), just before
+the light falls (trimmed, at 200 uA after the step up) and at the end of the record (dark again after the
+step down).
 """
 
 import argparse
@@ -16,7 +18,7 @@ from model.records import RecordError, crossings, read_table, report
 WINDOW_S = 200e-9
 AFTER_DONE_S = 40e-9
 GUARD_S = 5e-9
-COLUMNS = ("time", "vdiff", "rst_n", "strobe", "done", *(f"trim{bit}" for bit in range(6)))
+COLUMNS = ("time", "vdiff", "rst_n", "strobe", "done", *(f"trim{bit}" for bit in range(6)), "light")
 
 
 def window_mean(time, voltage, start, stop):
@@ -41,14 +43,24 @@ def measure(table, supply):
     if table["done"][-1] < threshold:
         raise RecordError("done falls before the end of the record")
 
+    light = table["light"]
+    level = np.max(light) / 2
+    ups, downs = crossings(time, light, level), crossings(time, light, level, rising=False)
+    if np.max(light) <= 0 or len(ups) != 1 or len(downs) != 1:
+        raise RecordError("the light must step up once and down once")
+    if not done + AFTER_DONE_S + WINDOW_S < ups[0] < downs[0] - WINDOW_S - GUARD_S:
+        raise RecordError("the light must step up after the dark window that follows done, and down after that")
+
     code = sum(int(table[f"trim{bit}"][-1] > threshold) << bit for bit in range(6))
     untrimmed = window_mean(time, table["vdiff"], strobes[0] - GUARD_S - WINDOW_S, strobes[0] - GUARD_S)
     trimmed = window_mean(time, table["vdiff"], done + AFTER_DONE_S, done + AFTER_DONE_S + WINDOW_S)
-    lit = window_mean(time, table["vdiff"], time[-1] - WINDOW_S, time[-1])
+    lit = window_mean(time, table["vdiff"], downs[0] - GUARD_S - WINDOW_S, downs[0] - GUARD_S)
+    returned = window_mean(time, table["vdiff"], time[-1] - WINDOW_S, time[-1])
     return {
         "offset_untrimmed_mv": abs(untrimmed) * 1e3,
         "offset_mv": abs(trimmed) * 1e3,
         "offset_light_mv": abs(lit) * 1e3,
+        "offset_dark_return_mv": abs(returned) * 1e3,
         "offset_signed_mv": trimmed * 1e3,
         "cal_time_us": (done - releases[0]) * 1e6,
         "code": code,

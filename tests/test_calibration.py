@@ -9,9 +9,10 @@ CYCLE = 40e-9
 RELEASE = 1.5e-6
 
 
-def record(untrimmed, trimmed, lit, code=37, strobes=6, done=True, step=2e-9):
+def record(untrimmed, trimmed, lit, returned=0.002, code=37, strobes=6, done=True, step=2e-9,
+           steps=(9.5e-6, 13.5e-6)):
     """A calibration run with the search's timing: strobe after 139 + 10 k cycles, done after 191."""
-    time = np.arange(0, 15e-6, step)
+    time = np.arange(0, 17.5e-6, step)
     table = {"time": time}
     table["rst_n"] = np.where(time > RELEASE, SUPPLY, 0.0)
     strobe = np.zeros_like(time)
@@ -23,30 +24,47 @@ def record(untrimmed, trimmed, lit, code=37, strobes=6, done=True, step=2e-9):
     table["done"] = np.where((time > finish) & done, SUPPLY, 0.0)
     for bit in range(6):
         table[f"trim{bit}"] = np.where(time > finish, SUPPLY * ((code >> bit) & 1), SUPPLY * (bit == 5))
-    light = 9.5e-6
-    table["vdiff"] = np.select([time < starts[0], time < light], [untrimmed, trimmed], lit)
+    up, down = steps
+    table["light"] = np.where((time > up) & (time < down), 0.2, 0.0)
+    table["vdiff"] = np.select([time < starts[0], time < up, time < down], [untrimmed, trimmed, lit], returned)
     table["vdiff"][(time >= starts[0] + CYCLE) & (time < finish)] = 0.1
     return table, finish
 
 
 def test_figures_of_a_clean_run():
-    table, finish = record(0.030, 0.004, 0.005)
+    table, finish = record(0.030, 0.004, 0.005, 0.007)
     figures = calibration.measure(table, SUPPLY)
     assert figures["offset_untrimmed_mv"] == pytest.approx(30, abs=0.01)
     assert figures["offset_mv"] == pytest.approx(4, abs=0.01)
     assert figures["offset_light_mv"] == pytest.approx(5, abs=0.01)
+    assert figures["offset_dark_return_mv"] == pytest.approx(7, abs=0.01)
     assert figures["cal_time_us"] == pytest.approx(190.5 * CYCLE * 1e6, abs=0.01)
     assert figures["code"] == 37
     assert figures["code_headroom"] == 26
 
 
 def test_large_negative_offsets_are_magnitudes():
-    table, _ = record(-0.040, -0.020, -0.018)
+    table, _ = record(-0.040, -0.020, -0.018, -0.025)
     figures = calibration.measure(table, SUPPLY)
     assert figures["offset_mv"] == pytest.approx(20, abs=0.01)
     assert figures["offset_signed_mv"] == pytest.approx(-20, abs=0.01)
     assert figures["offset_untrimmed_mv"] == pytest.approx(40, abs=0.01)
     assert figures["offset_light_mv"] == pytest.approx(18, abs=0.01)
+    assert figures["offset_dark_return_mv"] == pytest.approx(25, abs=0.01)
+
+
+@pytest.mark.parametrize("lit, returned", [(0.034, 0.001), (0.001, 0.034)])
+def test_light_and_return_windows_are_not_exchanged(lit, returned):
+    figures = calibration.measure(record(0.01, 0.001, lit, returned)[0], SUPPLY)
+    assert figures["offset_light_mv"] == pytest.approx(lit * 1e3, abs=0.01)
+    assert figures["offset_dark_return_mv"] == pytest.approx(returned * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("steps", [(6e-6, 13.5e-6), (9.5e-6, 18e-6), (13.5e-6, 9.5e-6)])
+def test_light_steps_out_of_place_fail(steps):
+    table, _ = record(0.01, 0.001, 0.001, steps=steps)
+    with pytest.raises(RecordError, match="light"):
+        calibration.measure(table, SUPPLY)
 
 
 @pytest.mark.parametrize("code, headroom", [(0, 0), (63, 0), (1, 1), (62, 1), (32, 31)])
