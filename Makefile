@@ -28,3 +28,10 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+.PHONY: layout
+
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/core.py
