@@ -65,7 +65,8 @@ def stimulus_text(stimulus=LinkStimulus()):
              f"* two PRBS7 periods from {stimulus.data_start_s * 1e6:g} us at {stimulus.unit_interval_s * 1e9:g} ns a bit",
              ".subckt link_photocurrent pd vss",
              "ipd pd vss pwl("]
-    lines += [f"+ {time:.5e} {current:.5e}" for time, current in stimulus.breakpoints()]
+    # ten significant digits resolve 0.01 ps at 12 us, so every 80 ps edge keeps its length
+    lines += [f"+ {time:.9e} {current:.5e}" for time, current in stimulus.breakpoints()]
     lines += ["+ )", ".ends link_photocurrent"]
     return "\n".join(lines) + "\n"
 

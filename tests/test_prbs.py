@@ -25,3 +25,26 @@ def test_photocurrent_levels_and_edges():
 
 def test_committed_stimulus_is_current():
     assert prbs.STIMULUS_FILE.read_text() == prbs.stimulus_text()
+
+
+def written_points(text):
+    body = text[text.index("pwl(") + 4:text.index("+ )")]
+    pairs = [line.split() for line in body.splitlines() if line.startswith("+")]
+    return [(float(time), float(current)) for _, time, current in pairs]
+
+
+def shortest_edge(points):
+    return min(later[0] - earlier[0] for earlier, later in zip(points, points[1:]) if later[1] != earlier[1])
+
+
+def test_written_stimulus_keeps_every_edge_at_80_ps():
+    points = written_points(prbs.STIMULUS_FILE.read_text())
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert shortest_edge(points) >= 80e-12 * (1 - 1e-6)
+    assert len(points) == len(prbs.LinkStimulus().breakpoints())
+
+
+def test_edge_check_sees_a_rounded_edge():
+    rounded = "ipd pd vss pwl(\n+ 1.23000e-05 5.00000e-05\n+ 1.23000e-05 1.00000e-04\n+ 1.23056e-05 1.00000e-04\n+ )\n"
+    assert shortest_edge(written_points(rounded)) == 0
