@@ -4,15 +4,15 @@
 .subckt bias ibias en nb pb nbf pbf vdd vss
 
 * reference diodes
-xrin ibias nb vss sky130_fd_pr__res_high_po W=1 L=5 $ 2 kohm, keeps the pin apart from nb
+xrin ibias nb vss sky130_fd_pr__res_high_po W=1.41 L=7.49 $ 2 kohm, keeps the pin apart from nb
 xmn nb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmm pb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * filtered lines for the core
-xrnf nb nbf vss sky130_fd_pr__res_high_po W=1 L=306 $ 100 kohm
+xrnf nb nbf vss sky130_fd_pr__res_high_po W=0.69 L=210.74 $ 100 kohm
 xcnf nbf vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
-xrpf pb pbf vss sky130_fd_pr__res_high_po W=1 L=306
+xrpf pb pbf vss sky130_fd_pr__res_high_po W=0.69 L=210.74
 xcpf pbf vdd sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * enable

@@ -2,8 +2,8 @@
 * strongarm latch behind rc input filters, nand sr latch holding the decision
 
 * input filters, 20 kohm and 0.2 pf
-xrfiltp inp inpf vss sky130_fd_pr__res_high_po W=1 L=60.4
-xrfiltn inn innf vss sky130_fd_pr__res_high_po W=1 L=60.4
+xrfiltp inp inpf vss sky130_fd_pr__res_high_po W=0.69 L=41.35
+xrfiltn inn innf vss sky130_fd_pr__res_high_po W=0.69 L=41.35
 xcfiltp inpf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 xcfiltn innf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
