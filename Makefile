@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim link test pytest signoff crossings clean
+.PHONY: all cosim layout link test pytest signoff crossings clean
 
 all: link
 
@@ -15,13 +16,17 @@ build/cosim/cal_sar.so: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 		../../rtl/cal_sar_cosim.sv ../../rtl/cal_sar.sv > vlnggen.log 2>&1
 	mv build/cosim/.so $@
 
-link: cosim
+# writes build/gds/core.gds and doc/core_layout.png
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+link: cosim layout
 	signoff sim signoff/estia.toml link --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
@@ -30,7 +35,7 @@ test: pytest signoff
 CROSSINGS := ss_cold_typical_rc ff_hot_low_supply ss_low_rc ff_high_rc
 CROSSING_BENCHES := ac core_ac rgc dcloop_ota dcloop_loop s2d_ac buffer_ac trimdac_codes comparator_decide
 
-crossings: cosim
+crossings: cosim layout
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
@@ -40,10 +45,3 @@ crossings: cosim
 
 clean:
 	rm -rf build
-
-.PHONY: layout
-
-PYTHON_EXE ?= python3
-
-layout:
-	$(PYTHON_EXE) layout/core.py
