@@ -1,14 +1,16 @@
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from schematic import read_file
+
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "core.spice"
 GDS = ROOT / "build" / "gds" / "core.gds"
+# the picture is committed, and make layout writes it again with the GDS
 PNG = ROOT / "doc" / "core_layout.png"
 
 LAYERS = {
@@ -31,40 +33,6 @@ def snap(value):
 
 def snap_down(value):
     return round(math.floor(value / GRID + 1e-6) * GRID, 3)
-
-
-# schematic
-
-def read_devices(path):
-    devices = []
-    inside = False
-    for line in path.read_text().splitlines():
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        first = words[0].lower()
-        if first == ".subckt" and words[1] == "core":
-            ports = words[2:]
-            inside = True
-            continue
-        if first == ".ends":
-            inside = False
-        if not inside or not first.startswith("x"):
-            continue
-        positional = [word for word in words[1:] if "=" not in word]
-        params = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                params[key.lower()] = value
-        model = positional[-1].lower()
-        nets = [net.lower() for net in positional[:-1]]
-        device = {"name": words[0].lower(), "model": model, "nets": nets}
-        for key in ("w", "l", "nf"):
-            if key in params:
-                device[key] = float(eval(params[key].strip("{}'\"")))
-        devices.append(device)
-    return ports, devices
 
 
 # drawing primitives
@@ -352,6 +320,10 @@ def route_resistor_terminals(canvas, router, terminals, low_band, high_band):
     return min(y for y, _, _ in tracks.values()), max(y for y, _, _ in tracks.values()) + 0.4
 
 
+# capm to unrelated met3 is 1.34 um and bottom plate to bottom plate 1.2 um
+MIM_CLEARANCE = 1.5
+
+
 def draw_mim(canvas, device, x0, y0):
     width, length = snap(device["w"]), snap(device["l"])
     capm = canvas.box("capm", x0, y0, x0 + width, y0 + length)
@@ -364,15 +336,15 @@ def draw_mim(canvas, device, x0, y0):
 # cell
 
 def build():
-    ports, devices = read_devices(SCHEMATIC)
+    ports, devices = read_file(SCHEMATIC, "core")
     canvas = Canvas()
     router = Router()
 
-    mos = [device for device in devices if "fet" in device["model"]]
+    mos = [device for device in devices if device["kind"] == "mos"]
     nmos = [device for device in mos if "nfet" in device["model"]]
     pmos = [device for device in mos if "pfet" in device["model"]]
-    resistors = [device for device in devices if "res_high_po" in device["model"]]
-    mims = [device for device in devices if "cap_mim" in device["model"]]
+    resistors = [device for device in devices if device["kind"] == "resistor"]
+    mims = [device for device in devices if device["kind"] == "mim"]
 
     # transistor rows, nfets below, pfets in one well above
     y = 0.0
@@ -409,7 +381,7 @@ def build():
     y = group_top + 0.6 + high_nets * 0.8 + 1.0
 
     # trunks: bottom plate nets first, kept wide of the others for the mim plate spacing
-    channel = right + 1.5
+    channel = max([right] + [snap(device["w"]) + MIM_CLEARANCE for device in mims]) + 1.5
     bottom_nets = [device["nets"][1] for device in mims]
     routed = [stub[0] for stub in router.stubs]
     nets = []
@@ -423,17 +395,18 @@ def build():
         trunks[net] = (x, x + width)
         x += width + (1.5 if net in bottom_nets else 0.4)
 
-    # mims above the resistors, bottom plate run across to its trunk
+    # mims stacked above the resistors in trunk order, each bottom plate run across to its trunk
+    # a lower mim's trunk ends at its plate, so the straps above it cross no other plate's trunk
     for device in mims:
         top_net, bottom_net = device["nets"][0], device["nets"][1]
-        x0 = trunks[bottom_net][0] - 1.0 - snap(device["w"])
-        capm, plate, top = draw_mim(canvas, device, max(0.0, x0), y)
+        x0 = channel - MIM_CLEARANCE - snap(device["w"])
+        capm, plate, top = draw_mim(canvas, device, x0, y)
         trunk = trunks[bottom_net]
         canvas.box("met3", plate[2], plate[1], trunk[1], plate[3])
         router.stubs.append((bottom_net, "met3", (trunk[0], plate[1], trunk[1], plate[3])))
         landing = canvas.box("met4", top[2], top[3] - 1.2, trunks[top_net][1], top[3])
         router.add(top_net, "met4", (trunks[top_net][0], landing[1], trunks[top_net][1], landing[3]))
-        y = plate[3] + 1.0
+        y = plate[3] + MIM_CLEARANCE
 
     # trunks in third metal
     for net, (left, right_edge) in trunks.items():
