@@ -368,10 +368,13 @@ def build():
         well_right = max(row["right"] for row in rows if row["kind"] == "p")
         canvas.box("nwell", -0.18, well_bottom, well_right + 0.18, max(well_top, y - 0.5))
 
-    # resistors in one orientation, with a dummy strip at each end of the group
-    first, last = resistors[0], resistors[-1]
-    strips = ([{"w": first["w"], "l": first["l"], "nets": ["vss", "vss"]}] + resistors
-              + [{"w": last["w"], "l": last["l"], "nets": ["vss", "vss"]}])
+    # resistors in one orientation, grouped by width, with a dummy strip at each end of every group
+    strips = []
+    for width in dict.fromkeys(snap(device["w"]) for device in resistors):
+        group = [device for device in resistors if snap(device["w"]) == width]
+        first, last = group[0], group[-1]
+        strips += ([{"w": width, "l": first["l"], "nets": ["vss", "vss"]}] + group
+                   + [{"w": width, "l": last["l"], "nets": ["vss", "vss"]}])
     low_nets = len({strip["nets"][1] for strip in strips})
     group_base = y + 1.5 + low_nets * 0.8
     terminals, group_right, group_top = draw_resistors(canvas, router, strips, 0.0, group_base)
