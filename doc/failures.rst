@@ -88,6 +88,29 @@ A 100 kohm input resistor loaded tia with 16 fF
     The resistor keeps the pair's gate capacitance off tia, but its own poly capacitance was large. 20 kohm
     leaves 4 fF.
 
+Drawn core
+----------
+
+The core's bandwidth row was judged on the schematic
+    The core's own configuration listed bias, replica, dcloop, s2d, buffer and trimdac as cells of its
+    testbench, and sign-off will not judge a row on a layout while any listed cell has none. The testbench
+    there holds only the core, and the blocks around it come from the testbench's includes as schematics.
+
+A second MIM capacitor broke the plate spacing
+    With the booster's level-shift capacitor added, KLayout reported capm.2b (1.2 um between bottom plates)
+    and Magic capm.11 (1.34 um from a capacitor to unrelated met3). The second capacitor had been placed over
+    the end of the first one's bottom-plate trunk. The capacitors are now stacked left of every trunk with
+    1.5 um of clearance, the lowest first in trunk order, so no bottom-plate strap crosses another plate's trunk.
+
+The extracted common-gate device carries less current than its schematic
+    In the ac testbench at ss_cold the extracted core gives M1 0.141 V of drain-source voltage against 0.131 V
+    on the schematic, and the dark cancellation current rises from 27.5 to 35.7 uA. Magic extracts M1 as 24
+    single-finger devices of 4.165 um, and the kit's lvt model in ngspice gives a single finger less current
+    than each finger of a device with nf above 1. At a gate voltage of 0.6 V and 0.14 V of drain-source
+    voltage, the 24 single fingers carry 9% less current than W=100 nf=24 at tt and 20% less at
+    ss_cold. The 1 um long sink shows no such difference. The layout was not changed, because the extracted
+    netlist is the one that is judged, but a schematic replica no longer tracks the extracted core exactly.
+
 Testbenches and logic
 ---------------------
 
