@@ -181,7 +181,6 @@ def draw_mos(canvas, router, device, x0, base):
         metal_right = contact_x + CONTACT / 2 + 0.13
         net = column_net(index)
         bus = source_bus if net == source else drain_bus
-        via_rect = (metal_left, bus[1], metal_right, bus[3])
         via_rows = max(1, int((bus[3] - bus[1] - 0.17 - 0.15) / 0.32 + 1e-6) + 1)
         via_span = via_rows * 0.15 + (via_rows - 1) * 0.17
         via_bottom = snap_down((bus[1] + bus[3] - via_span) / 2)
@@ -191,7 +190,6 @@ def draw_mos(canvas, router, device, x0, base):
         for row in range(via_rows):
             y = via_bottom + row * 0.32
             canvas.box("via", metal_left + 0.055, y, metal_left + 0.205, y + 0.15)
-        del via_rect
 
     for index, (left, right) in enumerate(edges):
         dummy = dummies and index in (0, total - 1)
@@ -310,11 +308,10 @@ def route_resistor_terminals(canvas, router, terminals, low_band, high_band):
         y = tracks[(direction, net)][0]
         left, right = li[0] - 0.06, li[2] + 0.06
         if direction == "up":
-            metal = canvas.box("met1", left, li[1] - 0.06, right, y + 0.4)
+            canvas.box("met1", left, li[1] - 0.06, right, y + 0.4)
         else:
-            metal = canvas.box("met1", left, y, right, li[3] + 0.06)
+            canvas.box("met1", left, y, right, li[3] + 0.06)
         canvas.cuts("via", (left, y, right, y + 0.4), 0.15, 0.17, 0.085)
-        del metal
     for (direction, net), (y, left, right) in tracks.items():
         router.add(net, "met2", canvas.box("met2", left - 0.06, y, right + 0.06, y + 0.4))
     return min(y for y, _, _ in tracks.values()), max(y for y, _, _ in tracks.values()) + 0.4
@@ -412,6 +409,9 @@ def build():
         y = plate[3] + MIM_CLEARANCE
 
     # trunks in third metal
+    missing = set(ports) - set(trunks)
+    if missing:
+        raise SystemExit(f"ports with no device to draw: {', '.join(sorted(missing))}")
     for net, (left, right_edge) in trunks.items():
         stubs = [stub for stub in router.stubs if stub[0] == net]
         if not stubs:
@@ -425,7 +425,7 @@ def build():
                 canvas.cuts("via2", (left, rect[1], right_edge, rect[3]), 0.2, 0.2, 0.1)
             elif layer == "met4":
                 canvas.cuts("via3", (left, rect[1], right_edge, rect[3]), 0.2, 0.2, 0.1)
-        if net in [port.lower() for port in ports]:
+        if net in ports:
             middle = (low + high) / 2
             canvas.box("met3_pin", left, middle - 0.3, right_edge, middle + 0.3)
             canvas.label("met3_label", net, (left + right_edge) / 2, middle)
