@@ -6,25 +6,32 @@
 
 * common gate and load
 xm1 x1 gate iin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=100 nf=24 ad={0.29*100} as={0.29*100} pd={2*100+0.58} ps={2*100+0.58} $ 0.6 mA near weak inversion for gm
-xr1 vdd x1 vss sky130_fd_pr__res_high_po W=2 L=12.86 $ 2.3 kohm, sets the dc share of rf
+xr1 vdd x1 vss sky130_fd_pr__res_high_po W=2.85 L=18.83 $ 2.3 kohm, sets the dc share of rf
+
+* booster input level shift
+* the booster senses iin about 0.17 V higher, which holds iin near 0.45 V and leaves m1's gate 0.4 V below the
+* supply at the slow corners. the capacitor carries the signal past the shift resistor
+xmshift sense pbf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=4 ad={0.29*6} as={0.29*6} pd={2*6+0.58} ps={2*6+0.58} $ 19 uA
+xrshift sense iin vss sky130_fd_pr__res_high_po W=0.69 L=17.97 $ 9 kohm
+xcshift sense iin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.84 pF against about 0.1 pF at sense
 
 * booster
-xmb gate iin vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad={0.29*40} as={0.29*40} pd={2*40+0.58} ps={2*40+0.58} $ 0.14 mA, keeps iin low for m1's vds
+xmb gate sense vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad={0.29*40} as={0.29*40} pd={2*40+0.58} ps={2*40+0.58} $ 0.14 mA
 xmbs gate pbf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=24 nf=8 ad={0.29*24} as={0.29*24} pd={2*24+0.58} ps={2*24+0.58} $ 60 uA from pb
-xrb boost gate vss sky130_fd_pr__res_high_po W=1 L=15.4 $ 5.4 kohm, booster gain about 7
+xrb boost gate vss sky130_fd_pr__res_high_po W=1.41 L=22.16 $ 5.4 kohm, booster gain about 7
 * the rc across the booster load lowers its gain above about 0.6 GHz, which damps the
 * resonance of the photodiode with the inductive input and holds the core's peaking near 0.4 dB
 xcb gate damp sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ 0.47 pF
-xrz damp vss vss sky130_fd_pr__res_high_po W=2 L=2 $ 0.53 kohm
+xrz damp vss vss sky130_fd_pr__res_high_po W=2.85 L=3.35 $ 0.53 kohm
 xmbh boost enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens rb while en is low
 
 * input sink
-xms iin nbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=122 nf=16 ad={0.29*122} as={0.29*122} pd={2*122+0.58} ps={2*122+0.58} $ 0.64 mA at the low vds of iin
+xms iin nbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=122 nf=16 ad={0.29*122} as={0.29*122} pd={2*122+0.58} ps={2*122+0.58} $ 0.64 mA
 
 * gain stage
-xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad={0.29*12} as={0.29*12} pd={2*12+0.58} ps={2*12+0.58} $ 0.7 mA, vgs holds m1's vds
-xr2 vdd tia vss sky130_fd_pr__res_high_po W=4 L=9 $ 0.83 kohm
-xrf tia x1 vss sky130_fd_pr__res_high_po W=3 L=11.66 $ 1.4 kohm, core transimpedance 0.74 kohm
+xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad={0.29*12} as={0.29*12} pd={2*12+0.58} ps={2*12+0.58}
+xr2 vdd tia vss sky130_fd_pr__res_high_po W=5.73 L=13.43 $ 0.83 kohm
+xrf tia x1 vss sky130_fd_pr__res_high_po W=2.85 L=11.02 $ 1.4 kohm, core transimpedance 0.74 kohm
 
 * enable
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
