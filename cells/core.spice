@@ -29,7 +29,7 @@ xmbh boost enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 p
 xms iin nbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=122 nf=16 ad={0.29*122} as={0.29*122} pd={2*122+0.58} ps={2*122+0.58} $ 0.64 mA
 
 * gain stage
-xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad={0.29*12} as={0.29*12} pd={2*12+0.58} ps={2*12+0.58}
+xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=32 ad={0.29*48} as={0.29*48} pd={2*48+0.58} ps={2*48+0.58} $ wide, so its offset against the replica stays near 2 mV
 xr2 vdd tia vss sky130_fd_pr__res_high_po W=5.73 L=13.43 $ 0.83 kohm
 xrf tia x1 vss sky130_fd_pr__res_high_po W=2.85 L=11.02 $ 1.4 kohm, core transimpedance 0.74 kohm
 

@@ -29,7 +29,7 @@ xmbh boost enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 xms iin nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=28.8 nf=4 ad={0.29*28.8} as={0.29*28.8} pd={2*28.8+0.58} ps={2*28.8+0.58} $ 150 uA
 
 * gain stage
-xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2 ad={0.29*3} as={0.29*3} pd={2*3+0.58} ps={2*3+0.58}
+xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad={0.29*12} as={0.29*12} pd={2*12+0.58} ps={2*12+0.58}
 xr2 vdd tia vss sky130_fd_pr__res_high_po W=5.73 L=57.57
 xrf tia x1 vss sky130_fd_pr__res_high_po W=2.85 L=47.83
 
