@@ -27,6 +27,40 @@ The core peaked 1.6 to 2 dB
     M1's gate only traded bandwidth for peaking. An RC branch (0.47 pF and 0.53 kohm) across the booster load
     lowers the booster gain above about 0.6 GHz and brings the core's peaking to 0.4 dB.
 
+M1 and the booster had no headroom at the slow corners
+    At ss_cold M1 had 0.131 V of drain-source voltage and the booster load 0.163 V, against floors of 0.2 and
+    0.3 V. iin sat at the booster's lvt VGS (0.63 V) and M1's gate one more lvt VGS above it, raised by body
+    effect, which left too little of a 1.62 V supply. The booster now senses iin through a 0.17 V level shift
+    (a 19 uA pfet source into 9 kohm, bypassed by 0.84 pF), so iin sits near 0.47 V. At ss_cold M1 has
+    0.26 V and the booster load 0.35 V.
+
+The first level shift left the input sink 64 mV above its saturation voltage
+    A 15 kohm shift put iin at 0.28 V at ss_hot, where the sink's saturation voltage is 0.22 V. 9 kohm holds
+    iin at 0.40 V there, and the row headroom_sink keeps iin above 0.3 V.
+
+A fast step to 200 uA latched the cancellation loop
+    In the calibration testbench at ss_cold and ss_hot, the six mismatch samples with the lowest dark pedestal
+    settled with the source off after a 2 ns step to 200 uA (34.2 mV of offset at ss_cold, sample 1). The
+    booster drove M1's gate to the supply, M1 fell into triode and the gain device turned off, which left tia
+    on the divider of R2 and Rf just below vref, where the OTA holds the source off. A larger pedestal from a
+    wider sink (130 um) was tried, and five of 24 runs still missed 12 mV under light. The level shift above
+    cured it by keeping M1 out of triode through the step.
+
+The dark pedestal spread 14.8 uA sigma at ss_cold
+    It ranged from 2.4 to 50.7 uA over 12 samples. The replica's gain device (W=1.5, L=0.15, lvt) has about
+    10 mV of threshold sigma, and each mV at x1 moves the pedestal by 1.15 uA. A one-quarter replica alone
+    brought the spread to 11 uA in the ac testbench. The gain device is now four times wider in core and replica (48 and 12 um),
+    which gives 6.1 uA sigma and a lowest pedestal of 29 uA at ss_cold.
+
+A longer gain device lowered x1
+    The gain device at L=0.5 (W=40) was tried for matching. x1 fell by 0.15 V at ss_cold, which left M1
+    0.15 V and the whole path 53.6 dBohm. The device stays at L=0.15 and is made wider instead.
+
+A longer input sink upset the operating point
+    The sink at L=2 (W=244, and 57.6 in the replica), tried for matching, raised the nominal pedestal from 33
+    to 88 uA and dropped the whole path to 44.9 dBohm at ss_cold. The cause was not traced, and the sink stays
+    at L=1.
+
 Converter, buffer and comparator
 --------------------------------
 
@@ -114,16 +148,3 @@ vlnggen wrote a file named .so
 
 A control-section comparison wrote a file
     In ngspice's control language ``let x = (a > b)`` redirects output. The decks use gt and lt.
-
-Open
-----
-
-A fast step to 200 uA can latch the cancellation loop
-    In the calibration testbench the light steps from dark to 200 uA in 2 ns. In the six mismatch samples with
-    the lowest dark pedestal (ss_cold and ss_hot) the common-gate device is driven into triode, the gain
-    stage's device turns off, and tia settles on the divider of R2 and Rf below vref. The OTA then drives the
-    source off and the loop holds there. A larger pedestal was tried by widening the core's sink from 122 to
-    130 um: the dark pedestal stayed above 42 uA in 24 runs at the slow corners and the ss_hot start-up fell
-    from 6.9 to 5.1 us, but the cancellation source then ran its OTA to the bottom of its range at ss_cold and
-    200 uA, and the offset under light still missed 12 mV in five of the 24 runs. The change was not kept. The cure belongs to the core's large-signal
-    range and the OTA's output range together.
