@@ -6,13 +6,13 @@
 
 * common gate and load
 xm1 x1 gate iin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=100 nf=24 ad={0.29*100} as={0.29*100} pd={2*100+0.58} ps={2*100+0.58} $ 0.6 mA near weak inversion for gm
-xr1 vdd x1 vss sky130_fd_pr__res_high_po W=2.85 L=18.83 $ 2.3 kohm, sets the dc share of rf
+xr1 vdd x1 vss sky130_fd_pr__res_high_po W=2.85 L=24.17 $ 2.9 kohm, sets the dc share of rf and so tia
 
 * booster input level shift
-* the booster senses iin about 0.17 V higher, which holds iin near 0.45 V and leaves m1's gate 0.4 V below the
-* supply at the slow corners. the capacitor carries the signal past the shift resistor
+* the booster senses iin about 0.2 V higher, which holds iin near 0.44 V and m1's gate 0.39 V below the
+* supply at ss_cold. the capacitor carries the signal past the shift resistor
 xmshift sense pbf vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=6 nf=4 ad={0.29*6} as={0.29*6} pd={2*6+0.58} ps={2*6+0.58} $ 19 uA
-xrshift sense iin vss sky130_fd_pr__res_high_po W=0.69 L=17.97 $ 9 kohm
+xrshift sense iin vss sky130_fd_pr__res_high_po W=0.69 L=22.21 $ 11 kohm
 xcshift sense iin sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.84 pF against about 0.1 pF at sense
 
 * booster
@@ -29,7 +29,7 @@ xmbh boost enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 p
 xms iin nbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=122 nf=16 ad={0.29*122} as={0.29*122} pd={2*122+0.58} ps={2*122+0.58} $ 0.64 mA
 
 * gain stage
-xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=32 ad={0.29*48} as={0.29*48} pd={2*48+0.58} ps={2*48+0.58} $ wide, so its offset against the replica stays near 2 mV
+xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=32 ad={0.29*48} as={0.29*48} pd={2*48+0.58} ps={2*48+0.58} $ wide for matching, 2 mV sigma against the replica's 4 mV
 xr2 vdd tia vss sky130_fd_pr__res_high_po W=5.73 L=13.43 $ 0.83 kohm
 xrf tia x1 vss sky130_fd_pr__res_high_po W=2.85 L=11.02 $ 1.4 kohm, core transimpedance 0.74 kohm
 

@@ -10,11 +10,11 @@ xcpd iin vss sky130_fd_pr__cap_mim_m3_1 W=5.92 L=5.92 $ 75 fF
 
 * common gate and load
 xm1 x1 gate iin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 nf=6 ad={0.29*25} as={0.29*25} pd={2*25+0.58} ps={2*25+0.58}
-xr1 vdd x1 vss sky130_fd_pr__res_high_po W=2.85 L=79.09
+xr1 vdd x1 vss sky130_fd_pr__res_high_po W=2.85 L=100.43
 
 * booster input level shift
 xmshift sense pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5 nf=1 ad={0.29*1.5} as={0.29*1.5} pd={2*1.5+0.58} ps={2*1.5+0.58}
-xrshift sense iin vss sky130_fd_pr__res_high_po W=0.69 L=75.21
+xrshift sense iin vss sky130_fd_pr__res_high_po W=0.69 L=92.17
 xcshift sense iin sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * booster

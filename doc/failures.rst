@@ -30,13 +30,13 @@ The core peaked 1.6 to 2 dB
 M1 and the booster had no headroom at the slow corners
     At ss_cold M1 had 0.131 V of drain-source voltage and the booster load 0.163 V, against floors of 0.2 and
     0.3 V. iin sat at the booster's lvt VGS (0.63 V) and M1's gate one more lvt VGS above it, raised by body
-    effect, which left too little of a 1.62 V supply. The booster now senses iin through a 0.17 V level shift
-    (a 19 uA pfet source into 9 kohm, bypassed by 0.84 pF), so iin sits near 0.47 V. At ss_cold M1 has
-    0.26 V and the booster load 0.35 V.
+    effect, which left too little of a 1.62 V supply. The booster now senses iin through a 0.2 V level shift
+    (a 19 uA pfet source into 11 kohm, bypassed by 0.84 pF), so iin sits near 0.44 V. At ss_cold M1 has
+    0.26 V and the booster load 0.39 V.
 
 The first level shift left the input sink 64 mV above its saturation voltage
-    A 15 kohm shift put iin at 0.28 V at ss_hot, where the sink's saturation voltage is 0.22 V. 9 kohm holds
-    iin at 0.40 V there, and the row headroom_sink keeps iin above 0.3 V.
+    A 15 kohm shift put iin at 0.28 V at ss_hot, where the sink's saturation voltage is 0.22 V. 11 kohm holds
+    iin at 0.36 V there, and the row headroom_sink keeps iin above 0.3 V.
 
 A fast step to 200 uA latched the cancellation loop
     In the calibration testbench at ss_cold and ss_hot, the six mismatch samples with the lowest dark pedestal
@@ -51,6 +51,11 @@ The dark pedestal spread 14.8 uA sigma at ss_cold
     10 mV of threshold sigma, and each mV at x1 moves the pedestal by 1.15 uA. A one-quarter replica alone
     brought the spread to 11 uA in the ac testbench. The gain device is now four times wider in core and replica (48 and 12 um),
     which gives 6.1 uA sigma and a lowest pedestal of 29 uA at ss_cold.
+
+The wider gain device dropped tia to 0.68 V at ff_cold
+    A gain device four times wider runs at a lower VGS, so x1 fell and R1 took more of M1's current from Rf.
+    tia fell from 0.92 to 0.68 V at ff_cold and from 1.21 to 1.10 V at ss_cold. R1 was raised from 2.3 to
+    2.9 kohm, which returns tia to 0.80 V at ff_cold and 1.17 V at ss_cold.
 
 A longer gain device lowered x1
     The gain device at L=0.5 (W=40) was tried for matching. x1 fell by 0.15 V at ss_cold, which left M1
