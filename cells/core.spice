@@ -6,7 +6,7 @@
 
 * common gate and load
 xm1 x1 gate iin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=100 nf=24 ad={0.29*100} as={0.29*100} pd={2*100+0.58} ps={2*100+0.58} $ 0.6 mA near weak inversion for gm
-xr1 vdd x1 vss sky130_fd_pr__res_high_po W=2.85 L=24.17 $ 2.9 kohm, sets the dc share of rf and so tia
+xr1 vdd x1 vss sky130_fd_pr__res_high_po W=2.85 L=28.55 $ 3.4 kohm, sets the dc share of rf and so tia
 
 * booster input level shift
 * the booster senses iin about 0.2 V higher, which holds iin near 0.44 V and m1's gate 0.39 V below the
@@ -31,7 +31,7 @@ xms iin nbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=122 nf=16 ad={0.29*122} as={0.
 * gain stage
 xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=32 ad={0.29*48} as={0.29*48} pd={2*48+0.58} ps={2*48+0.58} $ wide for matching, 2 mV sigma against the replica's 4 mV
 xr2 vdd tia vss sky130_fd_pr__res_high_po W=5.73 L=13.43 $ 0.83 kohm
-xrf tia x1 vss sky130_fd_pr__res_high_po W=2.85 L=11.02 $ 1.4 kohm, core transimpedance 0.74 kohm
+xrf tia x1 vss sky130_fd_pr__res_high_po W=2.85 L=7.77 $ 1.03 kohm, core transimpedance 0.74 kohm
 
 * enable
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

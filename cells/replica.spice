@@ -10,7 +10,7 @@ xcpd iin vss sky130_fd_pr__cap_mim_m3_1 W=5.92 L=5.92 $ 75 fF
 
 * common gate and load
 xm1 x1 gate iin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 nf=6 ad={0.29*25} as={0.29*25} pd={2*25+0.58} ps={2*25+0.58}
-xr1 vdd x1 vss sky130_fd_pr__res_high_po W=2.85 L=100.43
+xr1 vdd x1 vss sky130_fd_pr__res_high_po W=2.85 L=117.96
 
 * booster input level shift
 xmshift sense pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5 nf=1 ad={0.29*1.5} as={0.29*1.5} pd={2*1.5+0.58} ps={2*1.5+0.58}
@@ -31,7 +31,7 @@ xms iin nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=28.8 nf=4 ad={0.29*28.8} as={0.
 * gain stage
 xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad={0.29*12} as={0.29*12} pd={2*12+0.58} ps={2*12+0.58}
 xr2 vdd tia vss sky130_fd_pr__res_high_po W=5.73 L=57.57
-xrf tia x1 vss sky130_fd_pr__res_high_po W=2.85 L=47.83
+xrf tia x1 vss sky130_fd_pr__res_high_po W=2.85 L=34.86
 
 * output low-pass
 xrlp tia vref vss sky130_fd_pr__res_high_po W=0.69 L=210.74 $ 100 kohm

@@ -54,8 +54,15 @@ The dark pedestal spread 14.8 uA sigma at ss_cold
 
 The wider gain device dropped tia to 0.68 V at ff_cold
     A gain device four times wider runs at a lower VGS, so x1 fell and R1 took more of M1's current from Rf.
-    tia fell from 0.92 to 0.68 V at ff_cold and from 1.21 to 1.10 V at ss_cold. R1 was raised from 2.3 to
-    2.9 kohm, which returns tia to 0.80 V at ff_cold and 1.17 V at ss_cold.
+    tia fell from 0.92 to 0.68 V at ff_cold and from 1.21 to 1.10 V at ss_cold. R1 at 2.9 kohm returned tia
+    to 0.80 V at ff_cold and 1.17 V at ss_cold.
+
+The wider gain device moved the baseline in the link testbench
+    Its higher gain raised the core's transimpedance from 0.74 to 1.01 kohm at tt, and the cancellation loop's
+    crossover with it from 0.23 to 0.32 MHz in the dark. The mean output of the two PRBS7 periods then
+    differed by 1.16 mV at tt, above the 1 mV that the eye measurement allows. Rf is now 1.03 kohm and R1
+    3.4 kohm, which bring the core back to 0.74 kohm and the loop's crossover to 0.23 MHz, with tia at
+    0.96 V at tt, 1.10 V at ss_cold and 0.83 V at ff_cold.
 
 A longer gain device lowered x1
     The gain device at L=0.5 (W=40) was tried for matching. x1 fell by 0.15 V at ss_cold, which left M1
