@@ -149,11 +149,11 @@ A second MIM capacitor broke the plate spacing
     1.5 um of clearance, the lowest first in trunk order, so no bottom-plate strap crosses another plate's trunk.
 
 The extracted common-gate device carries less current than its schematic
-    In the ac testbench at ss_cold the extracted core gives M1 0.141 V of drain-source voltage against 0.131 V
-    on the schematic, and the dark cancellation current rises from 27.5 to 35.7 uA. Magic extracts M1 as 24
-    single-finger devices of 4.165 um, and the kit's lvt model in ngspice gives a single finger less current
-    than each finger of a device with nf above 1. At a gate voltage of 0.6 V and 0.14 V of drain-source
-    voltage, the 24 single fingers carry 9% less current than W=100 nf=24 at tt and 20% less at
+    In the ac testbench at ss_cold in the dark the extracted core gives M1 0.280 V of drain-source voltage
+    against 0.272 V on the schematic, and the cancellation current rises from 36.4 to 46.5 uA. Magic extracts
+    M1 as 24 single-finger devices of 4.165 um, and the kit's lvt model in ngspice gives a single finger less
+    current than each finger of a device with nf above 1. At a gate voltage of 0.6 V and 0.14 V of
+    drain-source voltage, the 24 single fingers carry 9% less current than W=100 nf=24 at tt and 20% less at
     ss_cold. The 1 um long sink shows no such difference. The layout was not changed, because the extracted
     netlist is the one that is judged, but a schematic replica no longer tracks the extracted core exactly.
 
