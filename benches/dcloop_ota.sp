@@ -33,7 +33,7 @@ xrange tia2 vref2 iin2 nb pb en vdd 0 dcloop
 
 .control
 op
-let vos = v(tia) - v(vref)
+let vos = 1000*(v(tia) - v(vref))
 echo "ota_out_v = $&v(xgain.out)"
 echo "ota_vos_mv = $&vos"
 
@@ -58,6 +58,8 @@ let source_ua = 1e6*i(viin2)
 meas dc source_limit_ua find source_ua at=25m
 meas dc range_top_v find v(xrange.out) when gain=500 cross=1
 meas dc range_bottom_v find v(xrange.out) when gain=500 cross=last
+meas dc source_top_ua find source_ua when gain=500 cross=1
+meas dc source_bottom_ua find source_ua when gain=500 cross=last
 
 * slew on cint for a 1 v step of the differential input, timed from 0.5 v to 0.9 v
 tran 5n 6u
