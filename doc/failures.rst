@@ -88,8 +88,37 @@ A 100 kohm input resistor loaded tia with 16 fF
     The resistor keeps the pair's gate capacitance off tia, but its own poly capacitance was large. 20 kohm
     leaves 4 fF.
 
+The OTA slewed 1.96 V/us at ss_hot
+    The 7 uA tails were sized at tt, and Cint is 11% high at the slow corners. The tails carry 12 uA, and
+    the folding sources and the mirror were lengthened to keep the gain. The slew is 3.2 V/us rising at
+    ss_hot in the dcloop_ota testbench.
+
+Start-up took 6.7 us at ss_hot in the dark
+    With a 25 uA pedestal the source has only 0.26 mS, and the loop crossed over at 101 kHz (dcloop_loop,
+    ss_hot, dark). The pair's degeneration was cut from 40 to 10 kohm, which raises the OTA's gm from 24 to
+    55 uS there and the crossover to 237 kHz. The cancellation loop's margin stays above 79 degrees at every
+    corner.
+
+The faster loop followed a slow tail on vref
+    The control node moves about 7 mV for each millivolt of tia at the dark pedestal, so it settles only once
+    vref is within 0.3 mV. The RC filter that delayed the OTA's tails drew its charge from nb, together with
+    the tails' own 1.5 pF of gate, and the replica's vref kept a 1 us tail after en rose. Three cures were
+    tried at ss_hot in the dark (startup testbench, no mismatch). A 1 pF filter behind 400 kohm gave 4.95 us,
+    since the tails' gate capacitance still hung on the filter. Tails driven from nb directly, with Cint held
+    discharged for about 0.5 us after en rose, gave 6.14 us, because the OTA then wound Cint 200 mV past its
+    final value while the core was still waking. The tails now mirror a local diode fed from pb, whose 6 uA
+    charging 4 pF wakes them over about 0.7 us without loading nb, and start-up takes 3.75 us.
+
+The OTA's gain range stopped at 286 uA of source current at ss_cold
+    The source must carry the largest photocurrent with the pedestal and its spread, about 320 uA. Wider
+    output cascodes and a 22 kohm mirror resistor lower the bottom of the 54 dB range to 0.23 V, where the
+    source carries 314 uA at ss_cold. The series pfet that caps the source is near its limit there.
+
 Testbenches and logic
 ---------------------
+
+The OTA's offset was printed in volts
+    The dcloop_ota testbench labelled v(tia) - v(vref) as millivolts. It now scales the figure by 1000.
 
 Every loop gain read close to -1
     The loop testbench kept the photodiode's 1 A AC source, so each injection ran on top of a large signal
