@@ -96,8 +96,8 @@ The OTA slewed 1.96 V/us at ss_hot
 Start-up took 6.7 us at ss_hot in the dark
     With a 25 uA pedestal the source has only 0.26 mS, and the loop crossed over at 101 kHz (dcloop_loop,
     ss_hot, dark). The pair's degeneration was cut from 40 to 10 kohm, which raises the OTA's gm from 24 to
-    55 uS there and the crossover to 237 kHz. The cancellation loop's margin stays above 79 degrees at every
-    corner.
+    55 uS there and the crossover to 237 kHz. The pair also refers less of the load mismatch to its input,
+    and the OTA's offset is 1.3 mV sigma.
 
 The faster loop followed a slow tail on vref
     The control node moves about 7 mV for each millivolt of tia at the dark pedestal, so it settles only once
@@ -111,8 +111,10 @@ The faster loop followed a slow tail on vref
 
 The OTA's gain range stopped at 286 uA of source current at ss_cold
     The source must carry the largest photocurrent with the pedestal and its spread, about 320 uA. Wider
-    output cascodes and a 22 kohm mirror resistor lower the bottom of the 54 dB range to 0.23 V, where the
-    source carries 314 uA at ss_cold. The series pfet that caps the source is near its limit there.
+    output cascodes and a 22 kohm mirror resistor lowered the bottom of the 54 dB range from 0.24 to 0.23 V,
+    which gave only 314 uA, because the series pfet that caps the source is near its limit there. The
+    source's degeneration is 400 ohm instead of 500, and the source carries 334 uA at the bottom of the range
+    at ss_cold. The cancellation loop's margin at 200 uA and ff_cold falls from 77.4 to 76.8 degrees.
 
 Testbenches and logic
 ---------------------
