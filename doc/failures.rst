@@ -158,3 +158,10 @@ A fast step to 200 uA can latch the cancellation loop
     from 6.9 to 5.1 us, but the cancellation source then ran its OTA to the bottom of its range at ss_cold and
     200 uA, and the offset under light still missed 12 mV in five of the 24 runs. The change was not kept. The cure belongs to the core's large-signal
     range and the OTA's output range together.
+
+The OTA's gain range ends near the dark pedestal at ff, 85 C and 1.62 V
+    At this crossing of the ranges the OTA keeps 54 dB only down to 52 uA of source current, because a low
+    supply and a low pfet threshold leave the source on until its gate is within 0.45 V of vdd. The dark
+    pedestal there is 47 uA, with the OTA's output 2 mV above the top of its 54 dB range and tia 0.27 mV
+    below vref (dcloop_loop, no mismatch). A sample with a lower pedestal will regulate on less gain. The
+    crossing is not a corner of the sign-off run.
