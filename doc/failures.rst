@@ -138,8 +138,39 @@ A 100 kohm input resistor loaded tia with 16 fF
     The resistor keeps the pair's gate capacitance off tia, but its own poly capacitance was large. 20 kohm
     leaves 4 fF.
 
+The OTA slewed 1.96 V/us at ss_hot
+    The 7 uA tails were sized at tt, and Cint is 11% high at the slow corners. The tails carry 12 uA, and
+    the folding sources and the mirror were lengthened to keep the gain. The slew is 3.2 V/us rising at
+    ss_hot in the dcloop_ota testbench.
+
+Start-up took 6.7 us at ss_hot in the dark
+    With a 25 uA pedestal the source has only 0.26 mS, and the loop crossed over at 101 kHz (dcloop_loop,
+    ss_hot, dark). The pair's degeneration was cut from 40 to 10 kohm, which raises the OTA's gm from 24 to
+    55 uS there and the crossover to 237 kHz. The pair also refers less of the load mismatch to its input,
+    and the OTA's offset is 1.3 mV sigma.
+
+The faster loop followed a slow tail on vref
+    The control node moves about 7 mV for each millivolt of tia at the dark pedestal, so it settles only once
+    vref is within 0.3 mV. The RC filter that delayed the OTA's tails drew its charge from nb, together with
+    the tails' own 1.5 pF of gate, and the replica's vref kept a 1 us tail after en rose. Three cures were
+    tried at ss_hot in the dark (startup testbench, no mismatch). A 1 pF filter behind 400 kohm gave 4.95 us,
+    since the tails' gate capacitance still hung on the filter. Tails driven from nb directly, with Cint held
+    discharged for about 0.5 us after en rose, gave 6.14 us, because the OTA then wound Cint 200 mV past its
+    final value while the core was still waking. The tails now mirror a local diode fed from pb, whose 6 uA
+    charging 4 pF wakes them over about 0.7 us without loading nb, and start-up takes 3.75 us.
+
+The OTA's gain range stopped at 286 uA of source current at ss_cold
+    The source must carry the largest photocurrent with the pedestal and its spread, about 320 uA. Wider
+    output cascodes and a 22 kohm mirror resistor lowered the bottom of the 54 dB range from 0.24 to 0.23 V,
+    which gave only 314 uA, because the series pfet that caps the source is near its limit there. The
+    source's degeneration is 400 ohm instead of 500, and the source carries 334 uA at the bottom of the range
+    at ss_cold. The cancellation loop's margin at 200 uA and ff_cold falls from 77.4 to 76.8 degrees.
+
 Testbenches and logic
 ---------------------
+
+The OTA's offset was printed in volts
+    The dcloop_ota testbench labelled v(tia) - v(vref) as millivolts. It now scales the figure by 1000.
 
 Every loop gain read close to -1
     The loop testbench kept the photodiode's 1 A AC source, so each injection ran on top of a large signal
@@ -164,3 +195,13 @@ vlnggen wrote a file named .so
 
 A control-section comparison wrote a file
     In ngspice's control language ``let x = (a > b)`` redirects output. The decks use gt and lt.
+
+Open
+----
+
+The OTA's gain range ends near the dark pedestal at ff, 85 C and 1.62 V
+    At this crossing of the ranges the OTA keeps 54 dB only down to 52 uA of source current, because a low
+    supply and a low pfet threshold leave the source on until its gate is within 0.45 V of vdd. The dark
+    pedestal there is 47 uA, with the OTA's output 2 mV above the top of its 54 dB range and tia 0.27 mV
+    below vref (dcloop_loop, no mismatch). A sample with a lower pedestal will regulate on less gain. The
+    crossing is not a corner of the sign-off run.
