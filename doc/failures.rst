@@ -32,7 +32,7 @@ M1 and the booster had no headroom at the slow corners
     0.3 V. iin sat at the booster's lvt VGS (0.63 V) and M1's gate one more lvt VGS above it, raised by body
     effect, which left too little of a 1.62 V supply. The booster now senses iin through a 0.2 V level shift
     (a 19 uA pfet source into 11 kohm, bypassed by 0.84 pF), so iin sits near 0.44 V. At ss_cold M1 has
-    0.26 V and the booster load 0.39 V.
+    0.27 V and the booster load 0.39 V.
 
 The first level shift left the input sink 64 mV above its saturation voltage
     A 15 kohm shift put iin at 0.28 V at ss_hot, where the sink's saturation voltage is 0.22 V. 11 kohm holds
@@ -48,11 +48,11 @@ A fast step to 200 uA latched the cancellation loop
 
 The dark pedestal spread 14.8 uA sigma at ss_cold
     It ranged from 2.4 to 50.7 uA over 12 samples. The replica's gain device (W=1.5, L=0.15, lvt) has about
-    10 mV of threshold sigma, and each mV at x1 moves the pedestal by 1.15 uA. A one-quarter replica alone
-    brought the spread to 11 uA in the ac testbench. The gain device is now four times wider in core and replica (48 and 12 um),
-    which gave 6.1 uA sigma and a lowest pedestal of 29 uA at ss_cold. With Rf at 1.03 kohm (below) the
-    calibration testbench gives 7.3 uA sigma and 25.8 uA at the least at ss_cold, and 6.5 and 23.8 uA at
-    ss_hot, over 12 samples each.
+    11 mV of threshold sigma, and each mV at x1 moves the pedestal by about 1.2 uA. A one-quarter replica
+    alone brought the spread to 11 uA in the ac testbench. The gain device is now four times wider in core
+    and replica (48 and 12 um), which gave 6.1 uA sigma and a lowest pedestal of 29 uA at ss_cold. With Rf at
+    1.03 kohm (below) the calibration testbench gives 7.3 uA sigma and 25.8 uA at the least at ss_cold, and
+    6.5 and 23.8 uA at ss_hot, over 12 samples each.
 
 The wider gain device dropped tia to 0.68 V at ff_cold
     A gain device four times wider runs at a lower VGS, so x1 fell and R1 took more of M1's current from Rf.
@@ -63,10 +63,9 @@ The wider gain device moved the baseline in the link testbench
     Its higher gain raised the core's transimpedance from 0.74 to 1.01 kohm at tt, and the cancellation loop's
     crossover with it from 0.23 to 0.32 MHz in the dark. The mean output of the two PRBS7 periods then
     differed by 1.16 mV at tt, above the 1 mV that the eye measurement allows. Rf is now 1.03 kohm and R1
-    3.4 kohm, which bring the core back to 0.74 kohm and the loop's crossover to 0.23 MHz, with tia at
-    0.96 V at tt, 1.10 V at ss_cold and 0.83 V at ff_cold. The two periods then differ by 0.85 mV at tt.
-    The faster loop had also brought the dark start-up at ss_hot to 4.66 us, and the slower one leaves it at
-    6.09 us, so the start-up and the baseline pull the loop's crossover in opposite directions.
+    3.4 kohm, which bring the core back to 0.74 kohm and, with the OTA of that time, the loop's crossover to
+    0.23 MHz. tia is then 0.96 V at tt, 1.10 V at ss_cold and 0.83 V at ff_cold. With the present
+    cancellation loop the two periods differ by 0.89 mV at tt.
 
 A longer gain device lowered x1
     The gain device at L=0.5 (W=40) was tried for matching. x1 fell by 0.15 V at ss_cold, which left M1
