@@ -32,7 +32,7 @@ M1 and the booster had no headroom at the slow corners
     0.3 V. iin sat at the booster's lvt VGS (0.63 V) and M1's gate one more lvt VGS above it, raised by body
     effect, which left too little of a 1.62 V supply. The booster now senses iin through a 0.2 V level shift
     (a 19 uA pfet source into 11 kohm, bypassed by 0.84 pF), so iin sits near 0.44 V. At ss_cold M1 has
-    0.26 V and the booster load 0.39 V.
+    0.27 V and the booster load 0.39 V.
 
 The first level shift left the input sink 64 mV above its saturation voltage
     A 15 kohm shift put iin at 0.28 V at ss_hot, where the sink's saturation voltage is 0.22 V. 11 kohm holds
@@ -48,9 +48,11 @@ A fast step to 200 uA latched the cancellation loop
 
 The dark pedestal spread 14.8 uA sigma at ss_cold
     It ranged from 2.4 to 50.7 uA over 12 samples. The replica's gain device (W=1.5, L=0.15, lvt) has about
-    10 mV of threshold sigma, and each mV at x1 moves the pedestal by 1.15 uA. A one-quarter replica alone
-    brought the spread to 11 uA in the ac testbench. The gain device is now four times wider in core and replica (48 and 12 um),
-    which gives 6.1 uA sigma and a lowest pedestal of 29 uA at ss_cold.
+    11 mV of threshold sigma, and each mV at x1 moves the pedestal by about 1.2 uA. A one-quarter replica
+    alone brought the spread to 11 uA in the ac testbench. The gain device is now four times wider in core
+    and replica (48 and 12 um), which gave 6.1 uA sigma and a lowest pedestal of 29 uA at ss_cold. With Rf at
+    1.03 kohm (below) the calibration testbench gives 7.3 uA sigma and 25.8 uA at the least at ss_cold, and
+    6.5 and 23.8 uA at ss_hot, over 12 samples each.
 
 The wider gain device dropped tia to 0.68 V at ff_cold
     A gain device four times wider runs at a lower VGS, so x1 fell and R1 took more of M1's current from Rf.
@@ -61,8 +63,9 @@ The wider gain device moved the baseline in the link testbench
     Its higher gain raised the core's transimpedance from 0.74 to 1.01 kohm at tt, and the cancellation loop's
     crossover with it from 0.23 to 0.32 MHz in the dark. The mean output of the two PRBS7 periods then
     differed by 1.16 mV at tt, above the 1 mV that the eye measurement allows. Rf is now 1.03 kohm and R1
-    3.4 kohm, which bring the core back to 0.74 kohm and the loop's crossover to 0.23 MHz, with tia at
-    0.96 V at tt, 1.10 V at ss_cold and 0.83 V at ff_cold.
+    3.4 kohm, which bring the core back to 0.74 kohm and, with the OTA of that time, the loop's crossover to
+    0.23 MHz. tia is then 0.96 V at tt, 1.10 V at ss_cold and 0.83 V at ff_cold. With the present
+    cancellation loop the two periods differ by 0.89 mV at tt.
 
 A longer gain device lowered x1
     The gain device at L=0.5 (W=40) was tried for matching. x1 fell by 0.15 V at ss_cold, which left M1
@@ -134,6 +137,34 @@ A 100 kohm input resistor loaded tia with 16 fF
     The resistor keeps the pair's gate capacitance off tia, but its own poly capacitance was large. 20 kohm
     leaves 4 fF.
 
+The OTA slewed 1.96 V/us at ss_hot
+    The 7 uA tails were sized at tt, and Cint is 11% high at the slow corners. The tails carry 12 uA, and
+    the folding sources and the mirror were lengthened to keep the gain. The slew is 3.2 V/us rising at
+    ss_hot in the dcloop_ota testbench.
+
+Start-up took 6.7 us at ss_hot in the dark
+    With a 25 uA pedestal the source has only 0.26 mS, and the loop crossed over at 101 kHz (dcloop_loop,
+    ss_hot, dark). The pair's degeneration was cut from 40 to 10 kohm, which raises the OTA's gm from 24 to
+    55 uS there and the crossover to 237 kHz. The pair also refers less of the load mismatch to its input,
+    and the OTA's offset is 1.3 mV sigma.
+
+The faster loop followed a slow tail on vref
+    The control node moves about 7 mV for each millivolt of tia at the dark pedestal, so it settles only once
+    vref is within 0.3 mV. The RC filter that delayed the OTA's tails drew its charge from nb, together with
+    the tails' own 1.5 pF of gate, and the replica's vref kept a 1 us tail after en rose. Three cures were
+    tried at ss_hot in the dark (startup testbench, no mismatch). A 1 pF filter behind 400 kohm gave 4.95 us,
+    since the tails' gate capacitance still hung on the filter. Tails driven from nb directly, with Cint held
+    discharged for about 0.5 us after en rose, gave 6.14 us, because the OTA then wound Cint 200 mV past its
+    final value while the core was still waking. The tails now mirror a local diode fed from pb, whose 6 uA
+    charging 4 pF wakes them over about 0.7 us without loading nb, and start-up takes 3.75 us.
+
+The OTA's gain range stopped at 286 uA of source current at ss_cold
+    The source must carry the largest photocurrent with the pedestal and its spread, about 320 uA. Wider
+    output cascodes and a 22 kohm mirror resistor lowered the bottom of the 54 dB range from 0.24 to 0.23 V,
+    which gave only 314 uA, because the series pfet that caps the source is near its limit there. The
+    source's degeneration is 400 ohm instead of 500, and the source carries 334 uA at the bottom of the range
+    at ss_cold. The cancellation loop's margin at 200 uA and ff_cold falls from 77.4 to 76.8 degrees.
+
 Drawn core
 ----------
 
@@ -160,6 +191,9 @@ The extracted common-gate device carries less current than its schematic
 Testbenches and logic
 ---------------------
 
+The OTA's offset was printed in volts
+    The dcloop_ota testbench labelled v(tia) - v(vref) as millivolts. It now scales the figure by 1000.
+
 Every loop gain read close to -1
     The loop testbench kept the photodiode's 1 A AC source, so each injection ran on top of a large signal
     and the probe's two sides moved together. Signal sources of a loop template take their AC magnitude from
@@ -183,3 +217,13 @@ vlnggen wrote a file named .so
 
 A control-section comparison wrote a file
     In ngspice's control language ``let x = (a > b)`` redirects output. The decks use gt and lt.
+
+Open
+----
+
+The OTA's gain range ends near the dark pedestal at ff, 85 C and 1.62 V
+    At this crossing of the ranges the OTA keeps 54 dB only down to 52 uA of source current, because a low
+    supply and a low pfet threshold leave the source on until its gate is within 0.45 V of vdd. The dark
+    pedestal there is 47 uA, with the OTA's output 2 mV above the top of its 54 dB range and tia 0.27 mV
+    below vref (dcloop_loop, no mismatch). A sample with a lower pedestal will regulate on less gain. The
+    crossing is not a corner of the sign-off run.
