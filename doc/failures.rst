@@ -51,8 +51,8 @@ The dark pedestal spread 14.8 uA sigma at ss_cold
     11 mV of threshold sigma, and each mV at x1 moves the pedestal by about 1.2 uA. A one-quarter replica
     alone brought the spread to 11 uA in the ac testbench. The gain device is now four times wider in core
     and replica (48 and 12 um), which gave 6.1 uA sigma and a lowest pedestal of 29 uA at ss_cold. With Rf at
-    1.03 kohm (below) the calibration testbench gives 7.3 uA sigma and 25.8 uA at the least at ss_cold, and
-    6.5 and 23.8 uA at ss_hot, over 12 samples each.
+    1.03 kohm (below) and the present cancellation loop, the calibration testbench gives 5.7 to 6.7 uA sigma
+    over 12 samples at each corner, and 23.2 uA at the least (ss_hot).
 
 The wider gain device dropped tia to 0.68 V at ff_cold
     A gain device four times wider runs at a lower VGS, so x1 fell and R1 took more of M1's current from Rf.
