@@ -1,7 +1,7 @@
 * replica: dark one-quarter copy of the core (regulated cascode into shunt-feedback gain stage)
 * every width, current and capacitor is one quarter of the core's and every resistor four times, at the
 * core's finger and strip widths. The sink carries one quarter of m1's current, not of the core's sink,
-* so the core matches it with its 40 uA pedestal.
+* so the core matches it with a pedestal near 36 uA.
 * The bias gates are left unfiltered here because vref passes the 1 MHz low-pass.
 .subckt replica vref nb pb en vdd vss
 

@@ -204,3 +204,10 @@ The OTA's gain range ends near the dark pedestal at ff, 85 C and 1.62 V
     pedestal there is 47 uA, with the OTA's output 2 mV above the top of its 54 dB range and tia 0.27 mV
     below vref (dcloop_loop, no mismatch). A sample with a lower pedestal will regulate on less gain. The
     crossing is not a corner of the sign-off run.
+
+The baseline moves by 1.02 mV at ff_cold in the link testbench
+    With the core at 0.65 kohm and the cancellation loop crossing over at 0.85 MHz in the dark at ff_cold,
+    the mean output of the two PRBS7 periods differs by 1.02 mV (-0.39 and -1.41 mV), just above the 1 mV
+    that the eye measurement allows, so the link testbench gives no eye there. It differed by 0.82 mV with
+    the earlier OTA, whose loop crossed over at 0.23 MHz at tt against 0.59 MHz now. At tt the two periods
+    differ by 0.89 mV and at ss_hot by 0.02 mV.
