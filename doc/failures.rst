@@ -51,8 +51,8 @@ The dark pedestal spread 14.8 uA sigma at ss_cold
     11 mV of threshold sigma, and each mV at x1 moves the pedestal by about 1.2 uA. A one-quarter replica
     alone brought the spread to 11 uA in the ac testbench. The gain device is now four times wider in core
     and replica (48 and 12 um), which gave 6.1 uA sigma and a lowest pedestal of 29 uA at ss_cold. With Rf at
-    1.03 kohm (below) the calibration testbench gives 7.3 uA sigma and 25.8 uA at the least at ss_cold, and
-    6.5 and 23.8 uA at ss_hot, over 12 samples each.
+    1.03 kohm (below) and the present cancellation loop, the calibration testbench gives 5.7 to 6.7 uA sigma
+    over 12 samples at each corner, and 23.2 uA at the least (ss_hot).
 
 The wider gain device dropped tia to 0.68 V at ff_cold
     A gain device four times wider runs at a lower VGS, so x1 fell and R1 took more of M1's current from Rf.
@@ -227,3 +227,10 @@ The OTA's gain range ends near the dark pedestal at ff, 85 C and 1.62 V
     pedestal there is 47 uA, with the OTA's output 2 mV above the top of its 54 dB range and tia 0.27 mV
     below vref (dcloop_loop, no mismatch). A sample with a lower pedestal will regulate on less gain. The
     crossing is not a corner of the sign-off run.
+
+The baseline moves by 1.02 mV at ff_cold in the link testbench
+    With the core at 0.65 kohm and the cancellation loop crossing over at 0.85 MHz in the dark at ff_cold,
+    the mean output of the two PRBS7 periods differs by 1.02 mV (-0.39 and -1.41 mV), just above the 1 mV
+    that the eye measurement allows, so the link testbench gives no eye there. It differed by 0.82 mV with
+    the earlier OTA, whose loop crossed over at 0.23 MHz at tt against 0.59 MHz now. At tt the two periods
+    differ by 0.89 mV and at ss_hot by 0.02 mV.
