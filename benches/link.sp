@@ -1,4 +1,4 @@
-link testbench: calibration in the dark, 3 us at 50 uA, then two PRBS7 periods at 100 uA peak-to-peak
+link testbench: calibration in the dark, 2.9 us at 50 uA, then one lead and two judged PRBS7 periods at 100 uA peak-to-peak
 .include ../cells/estia.spice
 .include frame.spice
 .include link_stimulus.spice
@@ -6,7 +6,7 @@ link testbench: calibration in the dark, 3 us at 50 uA, then two PRBS7 periods a
 xlight pd 0 link_photocurrent
 
 * time grid: the pulse corners hold the step under 15 ps through the data, and the node loads nothing
-vgrid grid 0 pulse(0 1 12.29u 10p 10p 15p 50p)
+vgrid grid 0 pulse(0 1 12.19u 10p 10p 15p 50p)
 rgrid grid 0 1k
 
 .control
