@@ -36,11 +36,13 @@ class Loop:
     path: str = ""
 
 
-# where each loop is cut, by drain, gate and source: the common-gate device, the gain stage's device, and the
-# ota's input device on tia
+# where each loop is cut, by drain, gate and source: the common-gate device, the gain stage's device, the same
+# two in the replica, and the ota's input device on tia
 LOOPS = {
     "rgc": Loop("rgc", "core", ("x1", "gate", "iin")),
     "gain": Loop("gain", "core", ("tia", "x1", "vss")),
+    "replica_rgc": Loop("replica_rgc", "replica", ("x1", "gate", "iin")),
+    "replica_gain": Loop("replica_gain", "replica", ("tia", "x1", "vss")),
     "cancel": Loop("cancel", "dcloop", ("foldr", "tiagate", "tr")),
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")

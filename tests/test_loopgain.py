@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -123,3 +124,20 @@ def test_expand_fails_on_a_missing_include(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include absent.spice\n.end\n")
     with pytest.raises(FileNotFoundError):
         netlist.expand(tmp_path / "deck.sp")
+
+
+@pytest.mark.parametrize("name, cell, untouched", [("rgc", "core", "replica"), ("replica_rgc", "replica", "core"),
+                                                   ("replica_gain", "replica", "core")])
+def test_core_and_replica_loops_cut_their_own_cell(name, cell, untouched):
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    text = (cells / "core.spice").read_text() + (cells / "replica.spice").read_text()
+    loop = loopgain.LOOPS[name]
+    assert loop.cell == cell
+    probed, _ = netlist.insert_probe(text, loop.cell, loop.nets, loop.name)
+
+    def section(source, which):
+        start = source.index(f".subckt {which} ")
+        return source[start:source.index(f".ends {which}", start)]
+
+    assert section(probed, untouched) == section(text, untouched)
+    assert f"vprobe_{name}" in section(probed, cell)
