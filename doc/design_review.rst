@@ -33,8 +33,8 @@ case is still open, its row stands in ``signoff/pending``.
      - serious
      - replica sink at one eighth of M1's current (75 uA), so the core needs its 40 uA pedestal
      - ``calibration`` prints icancel_dark_ua and ota_out_dark_v in all 48 runs; row pedestal
-     - open: 2.4 to 72.9 uA, four samples at ss_cold and ss_hot below 10 uA, because core-to-replica
-       mismatch moves the pedestal by 13 to 15 uA sigma
+     - open on commit 0dd9efe: 2.4 to 72.9 uA, four samples at ss_cold and ss_hot below 10 uA, because
+       core-to-replica mismatch moves the pedestal by 13 to 15 uA sigma; met since (R2 below)
    * - An eye taken straight after calibration sees the cancellation loop recover from the step to 50 uA
      - serious
      - 3 us at 50 uA before two PRBS7 periods; the eye code rejects periods whose means differ by more
@@ -56,13 +56,14 @@ case is still open, its row stands in ``signoff/pending``.
      - moderate
      - OTA tail of 14 uA; Cint discharged while en is low so every start slews from the full-on side
      - ``startup`` at both currents and after en toggles; ``dcloop_ota`` slew rows
-     - open: start-up 2.8 to 4.7 us except 6.9 us at ss_hot in the dark; slew 1.96 V/us at ss_hot
+     - open on commit 0dd9efe: start-up 6.9 us at ss_hot in the dark, slew 1.96 V/us at ss_hot; met since
+       (R4 below)
    * - A 40 dB OTA moves the calibrated offset by about 4 mV from dark to 200 uA
      - moderate
      - folded-cascode OTA of at least 58 dB at every corner
      - ``dcloop_ota`` row ota_gain; ``calibration`` prints offset_light_mv
-     - OTA gain at least 58.5 dB, met; open: offset_light is within 3 mV except in six low-pedestal samples,
-       where the step to 200 uA latches the loop
+     - OTA gain at least 58.5 dB, met; open on commit 0dd9efe: the step to 200 uA latched the loop in six
+       low-pedestal samples; met since (R1 below)
    * - done rises in the same cycle as the last decision
      - moderate
      - done is asserted the cycle after the decision on trim0, 191 cycles after reset is released
@@ -72,8 +73,8 @@ case is still open, its row stands in ``signoff/pending``.
      - serious
      - nfet lvt common source with R2 from vdd
      - ``ac`` headroom rows at every corner
-     - tia 1.21 V at ss_cold, met; open: M1's drain-source voltage is 0.13 V and the booster load has
-       0.16 V at ss_cold
+     - tia 1.21 V at ss_cold, met; open on commit 0dd9efe: M1's drain-source voltage 0.13 V and the booster
+       load 0.16 V at ss_cold; met since (R3 below)
    * - With the OTA computing tia less vref the loop is positive feedback
      - serious
      - tia on the OTA's inverting input; loop gain taken as minus the return over the injection
@@ -97,3 +98,150 @@ case is still open, its row stands in ``signoff/pending``.
        zt_error_db will be the same
      - pytest cases with large negative offsets; the model is not built yet
      - offsets met; the model row is pending
+
+Review of the first circuit
+---------------------------
+
+The first circuit on transistors was read as netlists and waveforms, and the calibration testbench was run again
+at ss_cold, sample 1, with the core's nodes saved. The cases below came from that reading. The result of each is
+that of ``signoff run signoff/estia.toml`` on commit e4db031, with the core extracted, unless the entry names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Result
+   * - R1. After a 2 ns step to 200 uA, M1's gate reaches 1.61 V of a 1.62 V supply, M1 goes into triode, M3
+       turns off and the R2-Rf divider holds tia below vref, so the OTA turns the source off and keeps it off
+     - serious
+     - the booster senses iin through a level shift of about 0.2 V (pfet source, 11 kohm and 0.84 pF), which
+       lowers iin and leaves M1 in saturation through the step
+     - ``calibration`` rows offset_light and offset_dark_return, 12 samples at each corner
+     - offset_light at most 1.87 mV and offset_dark_return at most 1.95 mV in 48 runs (ss_hot, sample 4), met
+   * - R2. Core-to-replica mismatch spreads the dark pedestal by 14.8 uA sigma at ss_cold, so some samples
+       leave regulation in the dark
+     - serious
+     - replica at one quarter instead of one eighth, and M3 four times wider in core and replica
+     - ``calibration`` rows pedestal and pedestal_sigma
+     - dark cancellation current at least 17.4 uA (ff_cold, sample 8), sigma 6.9 to 8.9 uA, met; the lowest corner mean (30.5 uA at ff_cold) is 2.3 sigma above the 10 uA floor, which stands in ``signoff/pending`` as pedestal_margin
+   * - R3. M1 has 0.131 V of drain-source voltage and the booster load 0.163 V at ss_cold
+     - serious
+     - the level shift of R1; iin kept above the input sink's saturation by a new row
+     - ``ac`` rows headroom_m1, headroom_booster and headroom_sink
+     - M1 0.280 V and booster load 0.381 V at ss_cold, iin at least 0.361 V (ss_hot), met
+   * - R4. Start-up takes 6.92 us at ss_hot in the dark and the OTA slews 1.96 V/us there
+     - moderate
+     - OTA degeneration cut from 40 to 10 kohm (gm 24 to 55 uS), tails at 12 uA woken from a local diode; row
+       loop_startup on the loop's own start-up
+     - ``startup``, ``dcloop_startup``, ``dcloop_ota`` slew rows
+     - start-up at most 3.78 us and the loop's own at most 3.76 us (ss_hot, dark); slew at least 2.87 V/us (ss_cold), met; the exchanged-input fault is caught by loop_startup
+   * - R5. Six significant digits in the link stimulus round its 80 ps edges to zero near 12 us
+     - moderate
+     - times written to ten digits; the eye is judged after one unjudged PRBS7 period
+     - ``link``; pytest on the written stimulus
+     - no edge shorter than 80 ps in the written file (pytest); eye at least 79.5 mV with no errors, judged periods within 0.93 mV (tt), met
+   * - R6. Poly resistors at 1, 2, 3, 4 and 12 um, widths that the kit does not characterise
+     - moderate
+     - every res_high_po at 0.69, 1.41, 2.85 or 5.73 um, in parallel strips where wider
+     - the netlists, read before the layout
+     - done in every cell, labelled by reading each netlist
+   * - R7. The extracted core is flat and renumbered, so loop cuts by instance name break
+     - serious
+     - the core is one leaf cell and the loop cut finds every device by the nets on its terminals
+     - ``loops``, ``rgc`` and ``core_ac`` on the extracted core
+     - margins at least 98, 79 and 77 degrees with the core extracted; every finger of the cut device is found by its nets, met
+   * - R8. ``core_ac`` fed the core from an ideal source and loaded it with ideal resistors
+     - serious
+     - the core sits in the real bias, replica, cancellation loop, converter, buffer and trim DAC
+     - ``core_bandwidth`` in ``signoff/core.toml``
+     - 1677 MHz at ss_hot with the core extracted (``signoff run signoff/core.toml`` on commit f6b6991), met
+   * - R9. Dropping the ``iin`` and ``tia`` wire estimates with the core's own would leave the routing
+       outside the core unmodelled
+     - moderate
+     - only the core's own estimate is dropped
+     - whole-circuit rows
+     - ``wires_top`` keeps iin and tia, read in ``cells/wires.spice``
+   * - R10. A schematic-only Rf fault moves no figure once the core is extracted
+     - serious
+     - the fault will change both views
+     - the fault's row
+     - open: the fault comes with the model, and stands in ``signoff/pending``
+
+Review of the changed plan
+--------------------------
+
+The changes above alter the plan (the bias-line filters in ``bias``, one core cell, the booster's level shift,
+the quarter replica, the wider gain device and the faster cancellation OTA). One reviewer read only the
+specification, the plan and a description of these changes, ran nothing, and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Result
+   * - A dark start-up is driven only by the pedestal's error at tia (about 30 mV), so the OTA works in its
+       linear range and the first decisions of the search may see a moving offset
+     - serious
+     - none needed in the design: the calibration testbench starts from a supply ramp with en low for 1 us,
+       and the search's first decision comes about 5 us after en rises
+     - ``calibration`` offset row in 48 runs; ``startup`` in the dark at every corner
+     - offset at most 1.95 mV in 48 runs; dark start-up at most 3.78 us (ss_hot), met
+   * - The pedestal covers about 30 mV of core-to-replica difference in one direction only, and 12 samples
+       cannot show a 3.5 sigma case
+     - moderate
+     - the pedestal's mean and sigma are printed at every corner
+     - ``calibration`` rows pedestal and pedestal_sigma
+     - as R2: the worst corner is 2.3 sigma above the floor, open in ``signoff/pending`` as pedestal_margin
+   * - iin and tia fall at the fast and hot corners, which the plan checks only at ss_cold
+     - moderate
+     - the input node has its own row at every corner; the crossings were run
+     - ``ac`` row headroom_sink; ``make crossings``
+     - iin at least 0.361 V at the corners and 0.331 V at the fast hot crossing, met; tia falls to 0.83 V at that crossing, open in ``signoff/pending`` as crossing_headroom_tia (``doc/crossings.rst``)
+   * - A wider M3 adds capacitance at x1 and tia, and the level shift adds some at iin
+     - moderate
+     - none beyond the runs
+     - ``ac``, ``core_ac`` and ``loops`` on the extracted core
+     - bandwidth at least 1486 MHz, peaking at most 0.20 dB, gain stage margin at least 79 degrees, met
+   * - The merged core's internal nets may lose their names in extraction, and a cut by nets may catch one
+       finger or a dummy
+     - moderate
+     - internal nets are labelled in the drawn core; the cut moves every device whose terminals match, and
+       dummies have their gates off the cut net
+     - ``loops`` on the extracted core
+     - x1, gate and sense keep their names in the extracted core; margins as R7, met
+   * - The bias-line capacitors now hold nbf and pbf against the rails of ``bias``, away from the devices
+       they bias, so a difference between the two grounds reaches iin
+     - moderate
+     - none yet
+     - no run covers it: the schematic's rails are ideal and the lines run outside the drawn core
+     - open, in ``signoff/pending`` as review_bias_filter_return
+   * - The cancellation loop crosses over above the plan's 300 kHz
+     - minor
+     - the link's eye is judged after one unjudged PRBS7 period
+     - ``dcloop_loop``; ``link`` wander
+     - crossover 0.68 to 1.0 MHz at the crossings; judged periods within 0.93 mV (tt), met
+   * - The plan's OTA description and budgets are out of date
+     - minor
+     - the README and this table describe the present OTA
+     - none
+     - the plan itself is not the project's to change
+   * - The planted Rf fault names a cell that no longer exists and would change one view only
+     - minor
+     - as R10
+     - the fault's row
+     - open, as R10
+   * - The replica's own loops are never checked for stability
+     - minor
+     - the replica's booster and gain loops are cut like the core's
+     - ``loops`` rows stability_replica_rgc and stability_replica_gain
+     - 100.5 and 81.2 degrees at ff_cold in one ``signoff sim`` run on commit f6b6991; the other corners are
+       judged in CI

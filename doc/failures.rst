@@ -221,16 +221,19 @@ A control-section comparison wrote a file
 Open
 ----
 
-The OTA's gain range ends near the dark pedestal at ff, 85 C and 1.62 V
-    At this crossing of the ranges the OTA keeps 54 dB only down to 52 uA of source current, because a low
+The OTA's gain range ends above the dark pedestal at ff, 85 C and 1.62 V
+    At this crossing of the ranges the OTA keeps 54 dB only from 52 uA of source current up, because a low
     supply and a low pfet threshold leave the source on until its gate is within 0.45 V of vdd. The dark
-    pedestal there is 47 uA, with the OTA's output 2 mV above the top of its 54 dB range and tia 0.27 mV
-    below vref (dcloop_loop, no mismatch). A sample with a lower pedestal will regulate on less gain. The
-    crossing is not a corner of the sign-off run.
+    pedestal there is 25 uA with the drawn core (``ac`` in ``make crossings`` on commit e4db031), so the loop
+    regulates on less gain in the dark and ``core_ac`` finds tia 1.6 mV below vref, against 0.07 mV at
+    200 uA. The output offset moves by about 1.6 mV from dark to 200 uA there. The crossing is not a corner of
+    the sign-off run.
 
-The baseline moves by 1.02 mV at ff_cold in the link testbench
-    With the core at 0.65 kohm and the cancellation loop crossing over at 0.85 MHz in the dark at ff_cold,
-    the mean output of the two PRBS7 periods differs by 1.02 mV (-0.39 and -1.41 mV), just above the 1 mV
-    that the eye measurement allows, so the link testbench gives no eye there. It differed by 0.82 mV with
-    the earlier OTA, whose loop crossed over at 0.23 MHz at tt against 0.59 MHz now. At tt the two periods
-    differ by 0.89 mV and at ss_hot by 0.02 mV.
+The link's two judged periods differ in mean by up to 0.93 mV
+    The eye measurement refuses a record whose two PRBS7 periods differ in mean by more than 1 mV. With the
+    faster OTA and the core at 0.65 kohm, the periods differed by 1.02 mV at ff_cold on the schematic and by
+    0.985 mV with the core extracted, because the first period started from a standing 50 uA and the loop's
+    response to the pattern had not yet become periodic. One unjudged PRBS7 period now leads the two judged
+    ones, which brought ff_cold to 0.915 mV. In ``signoff run`` on commit e4db031 the periods differ by
+    0.93 mV at tt, 0.92 mV at ff_cold and under 0.18 mV at the slow corners, so the margin to the refusal is
+    small at tt and ff_cold.

@@ -6,83 +6,109 @@ turns the current of a 0.3 pF photodiode into a differential data signal of at l
 it starts up.
 
 A regulated-cascode stage holds the photodiode node at a low impedance, so the photodiode pole is not the
-dominant one, and a shunt-feedback common-source stage turns the current into a voltage. A converter and a
-CML buffer drive the differential outputs. A cancellation loop returns the average photocurrent to the input
-through a pfet source, comparing the core's output with a dark one-eighth replica. At start-up a SAR search
-sets a 6-bit trim DAC on the converter's loads by the decisions of a StrongARM comparator on the outputs.
+dominant one, and a shunt-feedback common-source stage turns the current into a voltage. Both are one drawn
+cell, the core, whose booster senses the input through a small level shift so the common-gate device keeps its
+headroom at the slow corners. A converter and a CML buffer drive the differential outputs. A cancellation loop
+returns the average photocurrent to the input through a pfet source, comparing the core's output with a dark
+one-quarter replica. At start-up a SAR search sets a 6-bit trim DAC on the converter's loads by the decisions
+of a StrongARM comparator on the outputs.
 
 ```
- photodiode                   core
- iin --+--> rgc (common gate, booster) --x1--> gain (common source, Rf) --tia--+--> s2d --> buffer --> outp, outn
-       ^                                                                        |     ^          |
-       |                                                                        v     |          v
-       +---------------- dcloop (OTA on Cint, pfet source) <---------- vref ----+   trimdac   comparator
-                                   ^                                              ^          |
-                      replica (1/8 core, dark, 1 MHz low-pass)                    |          v
-                                                                  trim0..trim5 ---+--- cal_logic (SAR)
- ibias --> bias --> nb, pb to every block, off while en is low          clk, rst_n, en --^    done
+ photodiode                   core (drawn)
+ iin --+--> common gate, booster on a level shift --x1--> common source, Rf --tia--+--> s2d --> buffer --> outp, outn
+       ^                                                                           |     ^          |
+       |                                                                           v     |          v
+       +---------------- dcloop (OTA on Cint, pfet source) <------------- vref ----+   trimdac   comparator
+                                   ^                                                 ^          |
+                      replica (1/4 core, dark, 1 MHz low-pass)                       |          v
+                                                                     trim0..trim5 ---+--- cal_logic (SAR)
+ ibias --> bias --> nb, pb and the filtered nbf, pbf, off while en is low   clk, rst_n, en --^    done
 ```
 
 ## Results
 
-Figures of the whole circuit on transistors, from `signoff run signoff/estia.toml` on commit 0dd9efe. Every
-figure is from the schematic with estimated wire loads: the core is not drawn yet, so none is from an
-extracted layout, and the model is not built, so none is from the model. Corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 12 mismatch samples at each
-corner for the calibration rows.
+Figures of the whole circuit on transistors, from `signoff run signoff/estia.toml` on commit e4db031. The core
+is simulated from its drawn layout, extracted by Magic with capacitance only, and every other block from its
+schematic with the estimated wire loads of `wires_top` (the routing to the photodiode pad, the cancellation
+source, the converter and the OTA). Note that signoff prints "on the schematic" on each row even then; its
+notes list the blocks that are simulated from their schematics, and the core is not among them. No figure is
+from the model, which is not built. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+85 C) and ff_cold (1.98 V, -40 C), with 12 mismatch samples at each corner for the calibration rows.
 
-| Figure | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Midband differential transimpedance | at least 54 dBohm | 57.4 dBohm | ss_hot | met |
-| Bandwidth at -3 dB | at least 700 MHz (900 MHz stretch) | 1095 MHz | ss_hot | met |
-| Gain peaking | at most 1 dB | 0.08 dB | tt | met |
-| Input-referred noise, 1 MHz to 1 GHz | at most 1.5 uA | 1.08 uA | ss_hot | met |
-| Output offset after calibration | at most 12 mV | 3.1 mV | ff_cold, sample 8 | met |
-| Output offset before trim | printed | 0.08 to 22.2 mV | | |
-| Calibration time | at most 10 us | 7.62 us | | met |
-| Bit errors, two PRBS7 periods | 0 | 0 | every corner | met |
-| Vertical eye, 100 uA peak-to-peak at 50 uA | at least 30 mV | 71.7 mV | ss_hot | met |
-| Supply power | at most 12 mW at tt | 8.39 mW | tt | met |
-| Phase margin, booster loop | at least 45 deg | 100 deg | ff_cold | met |
-| Phase margin, gain stage | at least 45 deg | 110 deg | ff_cold | met |
-| Phase margin, cancellation loop | at least 60 deg | 87 deg | ff_cold | met |
-| Start-up settling | at most 5 us | 6.92 us | ss_hot, dark | missed |
-| Offset at 200 uA after the dark search | at most 12 mV | 34.2 mV | ss_cold, sample 1 | missed |
-| Dark cancellation current | at least 10 uA | 2.4 uA | ss_cold, sample 1 | missed |
-| M1 drain-source voltage | at least 0.2 V | 0.13 V | ss_cold | missed |
-| Booster load headroom | at least 0.3 V | 0.16 V | ss_cold | missed |
-| Cancellation OTA slew | at least 2 V/us | 1.96 V/us | ss_hot | missed |
-| Model against transistors, sensitivity | | | | not built |
-| Logic bench, reset test, flow | | | | not built |
+| Figure | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Midband differential transimpedance | at least 54 dBohm | 58.1 dBohm | ff_cold | core extracted | met |
+| Bandwidth at -3 dB | at least 700 MHz (900 MHz stretch) | 1486 MHz | ss_hot, 200 uA | core extracted | met |
+| Gain peaking | at most 1 dB | 0.20 dB | ss_hot | core extracted | met |
+| Input-referred noise, 1 MHz to 1 GHz | at most 1.5 uA | 0.99 uA | ss_hot | core extracted | met |
+| Output offset after calibration | at most 12 mV | 1.95 mV | ss_hot, sample 4 | core extracted | met |
+| Output offset before trim | printed | 0.60 to 12.3 mV | | core extracted | |
+| Calibration time | at most 10 us | 7.62 us | | core extracted | met |
+| Bit errors, one lead and two judged PRBS7 periods | 0 | 0 | every corner | core extracted | met |
+| Vertical eye, 100 uA peak-to-peak at 50 uA | at least 30 mV | 79.5 mV | ff_cold | core extracted | met |
+| Supply power | at most 12 mW at tt | 8.94 mW | tt | core extracted | met |
+| Phase margin, booster loop | at least 45 deg | 98 deg | ff_cold | core extracted | met |
+| Phase margin, gain stage | at least 45 deg | 79 deg | tt | core extracted | met |
+| Phase margin, cancellation loop | at least 60 deg | 77 deg | ff_cold, 200 uA | core extracted | met |
+| Start-up settling | at most 5 us | 3.78 us | ss_hot, dark | core extracted | met |
+| Cancellation loop's own start-up | at most 5 us | 3.76 us | ss_hot, dark | core extracted | met |
+| Offset at 200 uA after a 2 ns step | at most 12 mV | 1.87 mV | ss_hot, sample 4 | core extracted | met |
+| Offset in the dark after the step back | at most 12 mV | 1.95 mV | ss_hot, sample 4 | core extracted | met |
+| Dark cancellation current | at least 10 uA | 17.4 uA | ff_cold, sample 8 | core extracted | met |
+| Its spread, sigma of 12 samples | printed | 6.9 to 8.9 uA | ff_cold highest | core extracted | |
+| M1 drain-source voltage | at least 0.2 V | 0.280 V | ss_cold | core extracted | met |
+| Booster load headroom | at least 0.3 V | 0.381 V | ss_cold | core extracted | met |
+| Input node above the input sink | at least 0.3 V | 0.361 V | ss_hot | core extracted | met |
+| Gain stage output tia | at least 0.95 V at ss_cold | 1.10 V | ss_cold | core extracted | met |
+| Core alone, bandwidth | at least 700 MHz | 1677 MHz | ss_hot | core extracted | met |
+| Cancellation OTA gain | at least 54 dB | 71.2 dB | ss_hot | schematic | met |
+| Cancellation OTA slew, rising and falling | at least 2 V/us | 3.04 and 2.87 V/us | ss_cold | schematic | met |
+| Comparator offset, sigma | at most 2 mV at tt | 1.01 mV | tt | schematic | met |
+| Planted fault, OTA inputs exchanged | caught | caught by loop_startup | | schematic | met |
+| Core bandwidth in `core.toml` | at least 700 MHz | 1677 MHz | ss_hot, 200 uA | core extracted | met |
+| Core DRC (Magic and KLayout) and LVS | clean, match | no violation; 17 devices and 7 ports match | | layout | met |
+| Core area | printed | 8718 um2 | | layout | |
+| Planted fault, Rf contact missing | fails LVS | caught by LVS | | layout | met |
+| Model against transistors, sensitivity | | | | | not built |
+| Logic bench, reset test, flow | | | | | not built |
 
-The last rows of the table are the project's own, kept from its design review (`doc/design_review.rst`).
-Every missed row and every part not built yet is listed with its reason in `signoff/pending`, and the design
-failures met so far are in `doc/failures.rst`.
+The four rows of the drawn core alone are from `signoff run signoff/core.toml` on commit f6b6991, which
+gave SIGNOFF PASS with 495 fF of extracted wiring capacitance. The replica's two loops are held to 45 degrees by rows added after that run. In one run of `signoff sim
+signoff/estia.toml loops --corner ff_cold --samples 0` on commit f6b6991 their margins were 100.5 degrees
+(booster) and 81.2 degrees (gain stage).
+
+Every row of the specification that is not built yet and every open case of the design reviews is listed
+with its reason in `signoff/pending`. The design review is in `doc/design_review.rst`, the design failures
+met so far are in `doc/failures.rst`, and the crossings of the ranges in `doc/crossings.rst`.
 
 ## Tools
 
 The project needs the sign-off command `signoff`, which is installed on the machine and judges what the project
 builds. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
 pending list, and is the verdict while rows stand there. It also needs ngspice 45 with XSPICE, Verilator,
-the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, make and g++.
+Magic, Netgen, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, a Python
+with the klayout module (`$PYTHON_EXE`), make and g++.
 
 ## Testing
 
 The test command is `make test`: pytest on the measurement code, then `signoff run` on each configuration in
 `signoff/`. `.ci/run` installs what the project uses, builds the search logic's Verilator library
-(`make cosim`) and runs `make test`. A whole `.ci/run` on a clean clone took 14 minutes on 8 cores, of which the sign-off run took 13.
+(`make cosim`), draws the core (`make layout`) and runs `make test`. A whole `.ci/run` on a clean clone took 14 minutes on 8 cores, of which the sign-off run took 13.
 
 `make` runs the link testbench at tt and prints the eye, the bit errors, the supply power and the calibrated
-code. `signoff sim signoff/estia.toml BENCH --corner CORNER` runs one testbench while designing.
+code. `make layout` draws the core into `build/gds/core.gds` and writes `doc/core_layout.png`. `make crossings`
+runs each block's shortest testbench at the crossings of the ranges, outside CI (`doc/crossings.rst`).
+`signoff sim signoff/estia.toml BENCH --corner CORNER` runs one testbench while designing.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file, the top level `estia.spice`, the logic's wrapper `cal_logic.spice` and the estimated wire loads `wires.spice` |
+| `cells/` | one block a file (the core is one leaf cell, `core.spice`), the top level `estia.spice`, the logic's wrapper `cal_logic.spice` and the estimated wire loads outside the core, `wires.spice` |
+| `layout/` | `core.py`, which draws the core with klayout.db from the sizes in `cells/core.spice`, and the netlist reader that it uses |
 | `rtl/` | the search logic `cal_sar.sv` and its one-vector wrapper for d_cosim |
 | `benches/` | ngspice testbenches of the whole circuit and of each block |
-| `model/` | measurement code that reads what the testbenches write: eye, bit errors, offsets, settling, noise shares and loop gains |
-| `signoff/` | the locked limits, the configuration `estia.toml` and the pending list |
-| `tests/` | pytest tests of the measurement code |
-| `doc/` | the design review table and the design failure notes |
+| `model/` | measurement code that reads what the testbenches write: eye, bit errors, offsets, settling, noise shares and loop gains; `prbs.py` writes the link stimulus |
+| `signoff/` | the locked limits, the configurations `estia.toml` (whole circuit, core extracted) and `core.toml` (the drawn core alone), the crossings' configuration and the pending list |
+| `tests/` | pytest tests of the measurement code and the layout's netlist reader, and the planted faults in `faults/` |
+| `doc/` | the design review table, the design failure notes, the crossings of the ranges and the core's layout plot |
