@@ -243,5 +243,5 @@ specification, the plan and a description of these changes, ran nothing, and rep
      - minor
      - the replica's booster and gain loops are cut like the core's
      - ``loops`` rows stability_replica_rgc and stability_replica_gain
-     - 100.5 and 81.2 degrees at ff_cold in one ``signoff sim`` run on commit f6b6991; the other corners are
-       judged in CI
+     - at least 100.5 degrees (booster, ff_cold) and 79.4 degrees (gain stage, tt) in the sign-off run of
+       ``.ci/run`` on commit 83d7bd3, met

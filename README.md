@@ -73,9 +73,9 @@ from the model, which is not built. Corners are tt (1.8 V, 27 C), ss_cold (1.62 
 | Logic bench, reset test, flow | | | | | not built |
 
 The four rows of the drawn core alone are from `signoff run signoff/core.toml` on commit f6b6991, which
-gave SIGNOFF PASS with 495 fF of extracted wiring capacitance. The replica's two loops are held to 45 degrees by rows added after that run. In one run of `signoff sim
-signoff/estia.toml loops --corner ff_cold --samples 0` on commit f6b6991 their margins were 100.5 degrees
-(booster) and 81.2 degrees (gain stage).
+gave SIGNOFF PASS with 495 fF of extracted wiring capacitance. The replica's two loops are held to 45 degrees by rows added after that run. In the sign-off run of
+`.ci/run` on commit 83d7bd3 their margins were at least 100.5 degrees (booster, ff_cold) and 79.4 degrees
+(gain stage, tt).
 
 Every row of the specification that is not built yet and every open case of the design reviews is listed
 with its reason in `signoff/pending`. The design review is in `doc/design_review.rst`, the design failures
@@ -93,7 +93,8 @@ with the klayout module (`$PYTHON_EXE`), make and g++.
 
 The test command is `make test`: pytest on the measurement code, then `signoff run` on each configuration in
 `signoff/`. `.ci/run` installs what the project uses, builds the search logic's Verilator library
-(`make cosim`), draws the core (`make layout`) and runs `make test`. A whole `.ci/run` on a clean clone took 14 minutes on 8 cores, of which the sign-off run took 13.
+(`make cosim`), draws the core (`make layout`) and runs `make test`. A whole `.ci/run` on a clean clone of commit 83d7bd3 took 20 minutes on 8 cores, most of it in the
+sign-off run of `estia.toml`.
 
 `make` runs the link testbench at tt and prints the eye, the bit errors, the supply power and the calibrated
 code. `make layout` draws the core into `build/gds/core.gds` and writes `doc/core_layout.png`. `make crossings`
