@@ -1,4 +1,4 @@
-link testbench: calibration in the dark, 2.9 us at 50 uA, then one lead and two judged PRBS7 periods at 100 uA peak-to-peak
+link testbench: calibration in the dark, 2.9 us at 50 uA, then one settling and two judged PRBS7 periods at 100 uA peak-to-peak
 .include ../cells/estia.spice
 .include frame.spice
 .include link_stimulus.spice

@@ -233,7 +233,7 @@ The link's two judged periods differ in mean by up to 0.93 mV
     The eye measurement refuses a record whose two PRBS7 periods differ in mean by more than 1 mV. With the
     faster OTA and the core at 0.65 kohm, the periods differed by 1.02 mV at ff_cold on the schematic and by
     0.985 mV with the core extracted, because the first period started from a standing 50 uA and the loop's
-    response to the pattern had not yet become periodic. One unjudged PRBS7 period now leads the two judged
-    ones, which brought ff_cold to 0.915 mV. In ``signoff run`` on commit e4db031 the periods differ by
+    response to the pattern had not yet become periodic. One unjudged PRBS7 period now comes before the two
+    judged ones, which brought ff_cold to 0.915 mV. In ``signoff run`` on commit e4db031 the periods differ by
     0.93 mV at tt, 0.92 mV at ff_cold and under 0.18 mV at the slow corners, so the margin to the refusal is
     small at tt and ff_cold.

@@ -50,14 +50,14 @@ def test_edge_check_sees_a_rounded_edge():
     assert shortest_edge(written_points(rounded)) == 0
 
 
-def test_lead_period_comes_before_the_judged_data():
-    lead = prbs.LinkStimulus()
-    bare = prbs.LinkStimulus(lead_periods=0)
-    first_change = min(time for time, current in lead.breakpoints() if time > lead.light_on_s + 1e-9)
-    assert abs(first_change - (lead.data_start_s - 127 * lead.unit_interval_s - lead.edge_s / 2)) < 1e-15
+def test_settling_period_comes_before_the_judged_data():
+    settled = prbs.LinkStimulus()
+    bare = prbs.LinkStimulus(settling_periods=0)
+    first_change = min(time for time, current in settled.breakpoints() if time > settled.light_on_s + 1e-9)
+    assert abs(first_change - (settled.data_start_s - 127 * settled.unit_interval_s - settled.edge_s / 2)) < 1e-15
     bare_change = min(time for time, current in bare.breakpoints() if time > bare.light_on_s + 1e-9)
     assert bare_change > bare.data_start_s - bare.edge_s
-    centres = lead.data_start_s + (np.arange(len(lead.bits)) + 0.5) * lead.unit_interval_s
-    levels = [np.interp(centres, *zip(*stimulus.breakpoints())) for stimulus in (lead, bare)]
+    centres = settled.data_start_s + (np.arange(len(settled.bits)) + 0.5) * settled.unit_interval_s
+    levels = [np.interp(centres, *zip(*stimulus.breakpoints())) for stimulus in (settled, bare)]
     assert np.array_equal(levels[0], levels[1])
-    assert np.array_equal(levels[0], [lead.current(bit) for bit in lead.bits])
+    assert np.array_equal(levels[0], [settled.current(bit) for bit in settled.bits])

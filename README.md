@@ -44,7 +44,7 @@ from the model, which is not built. Corners are tt (1.8 V, 27 C), ss_cold (1.62 
 | Output offset after calibration | at most 12 mV | 1.95 mV | ss_hot, sample 4 | core extracted | met |
 | Output offset before trim | printed | 0.60 to 12.3 mV | | core extracted | |
 | Calibration time | at most 10 us | 7.62 us | | core extracted | met |
-| Bit errors, one lead and two judged PRBS7 periods | 0 | 0 | every corner | core extracted | met |
+| Bit errors, one settling and two judged PRBS7 periods | 0 | 0 | every corner | core extracted | met |
 | Vertical eye, 100 uA peak-to-peak at 50 uA | at least 30 mV | 79.5 mV | ff_cold | core extracted | met |
 | Supply power | at most 12 mW at tt | 8.94 mW | tt | core extracted | met |
 | Phase margin, booster loop | at least 45 deg | 98 deg | ff_cold | core extracted | met |
