@@ -5,6 +5,7 @@ ac testbench: transimpedance, bandwidth, peaking and operating point of the whol
 ipd pd 0 dc {iavg} ac 1
 
 .control
+set num_threads=1
 op
 
 * headroom
@@ -24,6 +25,11 @@ echo "cancel_control_v = $&v(xdut.xdcloop.out)"
 echo "icancel_ua = $&icancel"
 
 ac dec 40 1meg 20g
+let zt_ohm = mag(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt zt_ohm
+
 let zt = db(v(outp) - v(outn))
 let zt_core = mag(v(xdut.tia))
 let rin = mag(v(iin)/((v(pd) - v(iin))/20))
