@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout link test pytest signoff crossings clean
+.PHONY: all cosim layout link test pytest signoff crossings plots clean
 
 all: link
 
@@ -22,6 +22,14 @@ layout:
 
 link: cosim layout
 	signoff sim signoff/estia.toml link --corner tt --samples 0
+
+# the spec folder of a signoff run, or signoff sim folders
+RECORDS ?= build/signoff/estia/spec
+BER_CURVE ?= build/records/ber_curve.csv
+
+# doc/core_layout.png comes from make layout and is not redrawn here
+plots: doc/core_layout.png
+	$(PYTHON) doc/plots.py $(RECORDS) --ber $(BER_CURVE)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
