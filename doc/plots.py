@@ -26,7 +26,7 @@ from matplotlib.ticker import EngFormatter, FormatStrFormatter
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import eye  # noqa: E402
+from model import calibration, eye  # noqa: E402
 from model.prbs import LinkStimulus  # noqa: E402
 from model.records import RecordError, crossings, read_table  # noqa: E402
 
@@ -36,6 +36,8 @@ STYLES = ("-", "--", ":", "-.")
 SIZE_IN = (6, 3.5)
 DPI = 100
 EYE_STEPS = 80
+SEARCH_BEFORE_S = 0.5e-6
+SEARCH_AFTER_S = 0.3e-6
 LAYOUT = ROOT / "doc" / "core_layout.png"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
@@ -100,14 +102,14 @@ def read_supply(run):
     path = run.path / "run.sp"
     if not path.is_file():
         raise RecordError(f"no deck at {path}")
-    values = SUPPLY.findall(path.read_text(errors="replace"))
+    # signoff can set vdd twice in a deck with mismatch, so repeats are fine where they agree
     try:
-        supply = float(values[0]) if len(values) == 1 else None
+        values = {float(value) for value in SUPPLY.findall(path.read_text(errors="replace"))}
     except ValueError:
-        supply = None
-    if supply is None or not 0 < supply < 5:
-        raise RecordError(f"{path}: expected one .param vdd line with a supply voltage")
-    return supply
+        values = set()
+    if len(values) != 1 or not 0 < min(values) < 5:
+        raise RecordError(f"{path}: expected one supply voltage in its .param vdd lines")
+    return values.pop()
 
 
 def netlist_source(runs):
@@ -205,7 +207,8 @@ def trim_code(table, supply):
 def fold_eye(time, voltage, delay_s, stimulus=LinkStimulus(), steps=EYE_STEPS):
     """Each judged bit's trace from one unit interval before its sampling instant to one after.
 
-    Returns the offsets from the sampling instant and one row of voltages for each judged bit.
+    Returns the offsets from the sampling instant and one row of voltages for each judged bit. Points more
+    than half a unit interval outside the judged bits are NaN, which matplotlib leaves out.
     """
     unit = stimulus.unit_interval_s
     offsets = np.linspace(-unit, unit, 2 * steps + 1)
@@ -213,7 +216,22 @@ def fold_eye(time, voltage, delay_s, stimulus=LinkStimulus(), steps=EYE_STEPS):
     if instants[0] - unit < time[0] or instants[-1] + unit > time[-1]:
         raise RecordError(f"the record spans {time[0]:.4g} to {time[-1]:.4g} s, not the judged bits and a unit "
                           f"interval either side")
-    return offsets, np.interp(instants[:, None] + offsets[None, :], time, voltage)
+    window = instants[:, None] + offsets[None, :]
+    traces = np.interp(window, time, voltage)
+    traces[(window < instants[0] - unit / 2) | (window > instants[-1] + unit / 2)] = np.nan
+    return offsets, traces
+
+
+def search_events(table, supply):
+    """The six strobes of the offset search and the rise of done, in seconds."""
+    time, threshold = table["time"], supply / 2
+    strobes = crossings(time, table["strobe"], threshold)
+    dones = crossings(time, table["done"], threshold)
+    if len(dones) != 1:
+        raise RecordError(f"done rises {len(dones)} times, not once")
+    if len(strobes) != 6 or strobes[-1] > dones[0]:
+        raise RecordError(f"{len(strobes)} strobes before done, not 6")
+    return strobes, dones[0]
 
 
 def worst_eye(eyes):
@@ -335,25 +353,32 @@ def plot_noise(folders, commit, **_):
 def plot_calibration(folders, commit, **_):
     run = first_calibration_run(bench_runs(folders, "calibration"))
     supply = read_supply(run)
-    path = run.path / "calibration.txt"
-    table = read_table(path, ("time", "vdiff", "done", *(f"trim{bit}" for bit in range(6))))
+    table = read_table(run.path / "calibration.txt", calibration.COLUMNS)
     time = table["time"]
-    dones = crossings(time, table["done"], supply / 2)
-    if len(dones) == 0:
-        raise RecordError(f"{path}: done never rises")
+    strobes, done = search_events(table, supply)
+    start, stop = max(time[0], strobes[0] - SEARCH_BEFORE_S), min(time[-1], done + SEARCH_AFTER_S)
+    shown = (time >= start) & (time <= stop)
+    vdiff = table["vdiff"][shown] * 1e3
 
     figure, (top, bottom) = new_figure(2, 1, sharex=True, height_ratios=(3, 2))
-    top.plot(time * 1e6, table["vdiff"] * 1e3, color=COLORS[run.corner], linewidth=0.6)
+    top.plot(time[shown] * 1e6, vdiff, color=COLORS[run.corner], linewidth=0.8)
+    margin = 0.1 * (vdiff.max() - vdiff.min()) + 0.1
+    top.set_ylim(vdiff.min() - margin, vdiff.max() + margin)
     top.set_ylabel("vdiff (mV)")
-    bottom.step(time * 1e6, trim_code(table, supply), where="post", color="0.2", linewidth=0.8)
+    code = trim_code(table, supply)[shown]
+    bottom.step(time[shown] * 1e6, code, where="post", color="0.2", linewidth=0.8)
     bottom.set_ylim(-4, 67)
     bottom.set_yticks((0, 16, 32, 48, 63))
     bottom.set_ylabel("code")
     bottom.set_xlabel("time (µs)")
+    bottom.set_xlim(start * 1e6, stop * 1e6)
     for axis in (top, bottom):
-        axis.axvline(dones[0] * 1e6, color="0.4", linestyle="--", linewidth=0.8)
-        axis.grid(True, linewidth=0.3)
-    bottom.text(dones[0] * 1e6, 50, " done", fontsize=7, va="center")
+        for strobe in strobes:
+            axis.axvline(strobe * 1e6, color="0.75", linewidth=0.6)
+        axis.axvline(done * 1e6, color="0.3", linestyle="--", linewidth=0.8)
+        axis.grid(True, axis="y", linewidth=0.3)
+    bottom.text(done * 1e6, 50, f" done, code {code[-1]}", fontsize=7, va="center")
+    bottom.text(strobes[0] * 1e6, 56, "strobes ", fontsize=7, va="center", ha="right")
     return finish(figure, f"calibration bench, {run.corner}, {samples_text([run])}, "
                           f"{netlist_source([run])}, commit {commit}")
 

@@ -74,7 +74,7 @@ def test_sim_folder_descends_into_spec(tmp_path):
 
 def test_supply_from_the_deck(tmp_path):
     run = make_run(tmp_path, "calibration", "tt_sample_1")
-    write(run.path / "run.sp", "* run at tt\n.param vdd=1.8\n.param iavg=0.0\n")
+    write(run.path / "run.sp", "* run at tt\n.param vdd=1.8\n.param iavg=0.0\n.param vdd=1.8\n")
     assert plots.read_supply(run) == 1.8
 
 
@@ -169,11 +169,37 @@ def test_trim_code():
     assert plots.trim_code(table, supply).tolist() == [0, 37, 32]
 
 
+def search_record(strobes=6, dones=1, supply=1.8):
+    time = np.arange(0, 10e-6, 5e-9)
+    table = {"time": time, "strobe": np.zeros_like(time), "done": np.zeros_like(time)}
+    for index in range(strobes):
+        start = 7e-6 + index * 0.4e-6
+        table["strobe"][(time > start) & (time < start + 40e-9)] = supply
+    for index in range(dones):
+        start = 9.1e-6 + index * 0.3e-6
+        table["done"][(time > start) & (time < start + 0.2e-6)] = supply
+    return table
+
+
+def test_search_events_known_answer():
+    strobes, done = plots.search_events(search_record(), 1.8)
+    assert strobes == pytest.approx(7e-6 + np.arange(6) * 0.4e-6, abs=5e-9)
+    assert done == pytest.approx(9.1e-6, abs=5e-9)
+
+
+@pytest.mark.parametrize("strobes, dones", [(5, 1), (7, 1), (6, 0), (6, 2)])
+def test_search_without_six_strobes_and_one_done_raises(strobes, dones):
+    with pytest.raises(RecordError):
+        plots.search_events(search_record(strobes, dones), 1.8)
+
+
 # eye
 
 def nrz(stimulus, latency_s, high, low):
-    """A square link record: each bit's level from its start plus the latency, on a 10 ps grid."""
-    time = np.arange(0, stimulus.data_end_s + 3e-9, 10e-12)
+    """A square link record: each bit's level from its start plus the latency, on a 10 ps grid from 2 ns before
+    the first judged bit."""
+    grid = np.arange(stimulus.data_start_s - 2e-9, stimulus.data_end_s + 5e-9, 10e-12)
+    time = np.concatenate(([0.0], grid))
     levels = np.where(stimulus.bits == 1, high, low)
     index = np.floor((time - stimulus.data_start_s - latency_s) / stimulus.unit_interval_s).astype(int)
     inside = (index >= 0) & (index < len(levels))
@@ -193,6 +219,10 @@ def test_fold_eye_known_answer():
     # a quarter interval either side still lies within the same bit
     assert traces[:, 6] == pytest.approx(centre)
     assert traces[:, 10] == pytest.approx(centre)
+    # outside the judged bits
+    assert np.isnan(traces[0, :4]).all() and np.isfinite(traces[0, 4:]).all()
+    assert np.isnan(traces[-1, 13:]).all() and np.isfinite(traces[-1, :13]).all()
+    assert np.isfinite(traces[1:-1]).all()
 
 
 def test_fold_eye_short_record_raises():
@@ -201,6 +231,23 @@ def test_fold_eye_short_record_raises():
     keep = time < stimulus.data_end_s
     with pytest.raises(RecordError):
         plots.fold_eye(time[keep], voltage[keep], 0.7e-9, stimulus)
+
+
+@pytest.mark.parametrize("openings", [{"tt": 0.09, "ff_cold": 0.06, "ss_hot": 0.08},
+                                      {"tt": 0.07, "ff_cold": 0.09, "ss_hot": 0.06}])
+def test_eye_plot_shows_tt_and_the_worst_corner(tmp_path, openings):
+    stimulus = LinkStimulus()
+    for corner, opening in openings.items():
+        run = make_run(tmp_path, "link", corner)
+        time, voltage = nrz(stimulus, 0.3e-9, opening / 2, -opening / 2)
+        rows = "".join(f" {moment:.10e} {value:.6e}\n" for moment, value in zip(time, voltage))
+        write(run.path / "link.txt", " time vdiff\n" + rows)
+        write(run.path / "cells.spice", "* core, extracted by Magic\n")
+    figure = plots.plot_eye([tmp_path], "0000000")
+    worst = min(openings, key=openings.get)
+    assert [axis.get_title() for axis in figure.axes] == ["tt", f"{worst} (worst)"]
+    assert f"{openings[worst] * 1e3:.1f} mV" in [text.get_text() for text in figure.axes[1].texts]
+    plots.plt.close(figure)
 
 
 def test_worst_eye_in_both_orders():
