@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet, drawn from the records of a signoff run and from the model's bit error ratio curve.
-
-Each plot carries a footnote with its bench, corners and samples, the blocks that were extracted, and the
-commit, marked dirty when the tree had changes. doc/core_layout.png comes from the layout script and is only
-checked here.
-"""
+"""Datasheet plots from the records of a signoff run and from the model's bit error ratio curve."""
 
 import argparse
 import dataclasses
@@ -130,7 +125,7 @@ def samples_text(runs):
     samples = sorted({run.sample for run in runs if run.sample is not None})
     if not samples:
         return "no mismatch samples"
-    return f"sample {samples[0]}" if len(samples) == 1 else f"samples {', '.join(map(str, samples))}"
+    return f"sample {samples[0]}" if len(samples) == 1 else f"{len(samples)} mismatch samples"
 
 
 def corners_text(runs):
@@ -297,9 +292,8 @@ def plot_transimpedance(folders, commit, **_):
 
 def plot_eye(folders, commit, stimulus=LinkStimulus(), **_):
     runs = bench_runs(folders, "link")
-    eyes = {}
-    for run in runs:
-        eyes[run] = eye.measure(*eye.read_record(run.path / "link.txt"), stimulus)
+    records = {run: eye.read_record(run.path / "link.txt") for run in runs}
+    eyes = {run: eye.measure(*record, stimulus) for run, record in records.items()}
     typical = [run for run in runs if run.corner == "tt"]
     if not typical:
         raise RecordError("link has no run at tt")
@@ -311,15 +305,15 @@ def plot_eye(folders, commit, stimulus=LinkStimulus(), **_):
     figure, axes = new_figure(1, len(shown), sharey=True, squeeze=False)
     bits = stimulus.bits
     for axis, run in zip(axes[0], shown):
-        time, voltage = eye.read_record(run.path / "link.txt")
-        offsets, traces = fold_eye(time, voltage, eyes[run].delay_s, stimulus)
+        offsets, traces = fold_eye(*records[run], eyes[run].delay_s, stimulus)
         picoseconds = offsets * 1e12
         lines = [np.column_stack((picoseconds, trace * 1e3)) for trace in traces]
         axis.add_collection(LineCollection(lines, colors=COLORS[run.corner], linewidths=0.4, alpha=0.35))
         centre = traces[:, len(offsets) // 2]
         low, high = centre[bits == 0].max() * 1e3, centre[bits == 1].min() * 1e3
         axis.annotate("", xy=(0, high), xytext=(0, low), arrowprops={"arrowstyle": "<->", "linewidth": 0.8})
-        axis.text(15, (low + high) / 2, f"{eyes[run].opening_v * 1e3:.1f} mV", fontsize=7, va="center")
+        errors = f"{eyes[run].errors} error{'' if eyes[run].errors == 1 else 's'}"
+        axis.text(15, (low + high) / 2, f"{eyes[run].opening_v * 1e3:.1f} mV\n{errors}", fontsize=7, va="center")
         axis.set_xlim(picoseconds[0], picoseconds[-1])
         axis.autoscale(axis="y")
         axis.set_title(f"{run.corner}{' (worst)' if run == worst else ''}", fontsize=9)

@@ -246,7 +246,7 @@ def test_eye_plot_shows_tt_and_the_worst_corner(tmp_path, openings):
     figure = plots.plot_eye([tmp_path], "0000000")
     worst = min(openings, key=openings.get)
     assert [axis.get_title() for axis in figure.axes] == ["tt", f"{worst} (worst)"]
-    assert f"{openings[worst] * 1e3:.1f} mV" in [text.get_text() for text in figure.axes[1].texts]
+    assert f"{openings[worst] * 1e3:.1f} mV\n0 errors" in [text.get_text() for text in figure.axes[1].texts]
     plots.plt.close(figure)
 
 
