@@ -218,6 +218,11 @@ vlnggen wrote a file named .so
 A control-section comparison wrote a file
     In ngspice's control language ``let x = (a > b)`` redirects output. The decks use gt and lt.
 
+The calibration plot found no supply voltage in its deck
+    The plot script takes the logic threshold from the ``.param vdd`` line of the run's deck and accepted
+    exactly one such line. With mismatch samples, signoff writes the line twice, so the plot refused every
+    calibration run. Repeated lines are now accepted when they give the same voltage.
+
 Open
 ----
 
