@@ -301,3 +301,13 @@ def test_dirty_tree_is_named(tmp_path):
     assert plots.revision(tmp_path) == f"{clean} (dirty)"
     with pytest.raises(RecordError):
         plots.revision(tmp_path / "absent")
+
+
+def test_main_fails_on_an_empty_run_and_writes_nothing(tmp_path, capsys):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "out").mkdir()
+    code = plots.main([str(tmp_path / "run"), "--ber", str(tmp_path / "absent.csv"), "--out", str(tmp_path / "out")])
+    assert code == 1
+    assert list((tmp_path / "out").iterdir()) == []
+    errors = capsys.readouterr().err
+    assert all(f"Error: {name}:" in errors for name in plots.PLOTS)
