@@ -6,6 +6,7 @@ import dataclasses
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -30,6 +31,7 @@ COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:red", "ff_col
 STYLES = ("-", "--", ":", "-.")
 SIZE_IN = (6, 3.5)
 DPI = 100
+CAPTION_WIDTH = 110
 EYE_STEPS = 80
 SEARCH_BEFORE_S = 0.5e-6
 SEARCH_AFTER_S = 0.3e-6
@@ -124,7 +126,7 @@ def netlist_source(runs):
 def samples_text(runs):
     samples = sorted({run.sample for run in runs if run.sample is not None})
     if not samples:
-        return "no mismatch samples"
+        return "no mismatch"
     return f"sample {samples[0]}" if len(samples) == 1 else f"{len(samples)} mismatch samples"
 
 
@@ -249,8 +251,9 @@ def new_figure(rows=1, columns=1, **options):
 
 
 def finish(figure, caption):
-    figure.text(0.01, 0.01, caption, fontsize=7, color="0.35", ha="left", va="bottom")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(caption, CAPTION_WIDTH)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="0.35", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.04 * len(lines), 1, 1))
     return figure
 
 
