@@ -5,7 +5,6 @@ ac testbench: transimpedance, bandwidth, peaking and operating point of the whol
 ipd pd 0 dc {iavg} ac 1
 
 .control
-set num_threads=1
 op
 
 * headroom

@@ -6,7 +6,6 @@ ipd pd 0 dc {iavg} ac 1
 .options sparse
 
 .control
-set num_threads=1
 ac lin 1 20meg 20meg
 let zt_mid = mag(v(outp) - v(outn))
 echo "zt_mid_ohm = $&zt_mid"
