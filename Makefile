@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout link test pytest signoff crossings plots clean
+.PHONY: all cosim layout link test pytest signoff crossings plots characteristics clean
 
 all: link
 
@@ -30,6 +30,11 @@ BER_CURVE ?= build/records/ber_curve.csv
 # doc/core_layout.png comes from make layout and is not redrawn here
 plots: doc/core_layout.png
 	$(PYTHON) doc/plots.py $(RECORDS) --ber $(BER_CURVE)
+
+# the datasheet's table, from the last signoff run of estia.toml on this tree
+characteristics:
+	$(PYTHON) doc/characteristics.py build/signoff/estia --commit $$(git describe --always --dirty) \
+		> doc/characteristics.rst.new && mv doc/characteristics.rst.new doc/characteristics.rst
 
 pytest:
 	$(PYTHON) -m pytest -q tests
