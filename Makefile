@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout link test pytest signoff crossings clean
+.PHONY: all cosim layout link test pytest signoff crossings ber_curve linearity spectrum calibration_sweep clean
 
 all: link
 
@@ -42,6 +42,20 @@ crossings: cosim layout
 			> build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
 		grep -h "^$$bench \|^row \|rror" build/crossings/$$bench.$$corner.txt; \
 	done; done; exit $$status
+
+# long records of the model, outside the sign-off run, from its parameters at tt
+PARAMETERS := build/records/parameters_tt.json
+LONG_RECORDS := ber_curve linearity spectrum calibration_sweep
+
+$(PARAMETERS): model/*.py cells/*.spice
+	$(MAKE) cosim layout
+	signoff sim signoff/estia.toml model --corner tt --samples 0
+	mkdir -p build/records
+	cp build/signoff/estia.sim.model/spec/model/tt/parameters.json $@
+
+$(LONG_RECORDS): $(PARAMETERS)
+	@$(PYTHON) -m model.long_records $@ $(PARAMETERS) > build/records/$@.txt; status=$$?; \
+		cat build/records/$@.txt; exit $$status
 
 clean:
 	rm -rf build
