@@ -218,8 +218,31 @@ vlnggen wrote a file named .so
 A control-section comparison wrote a file
     In ngspice's control language ``let x = (a > b)`` redirects output. The decks use gt and lt.
 
+Model
+-----
+
+The model's transimpedance was 0.34 dB above the whole circuit's
+    At tt the converter gave 1.228 in its own testbench and 1.184 as (s2dp - s2dn)/tia in the whole circuit.
+    There vref follows tia by 3.9% at 20 MHz, mostly through the cancellation OTA's input pair, while the
+    converter's testbench held vref on an ideal source. The core's output is now taken as tia - vref in the
+    core's testbench, which holds the replica and the cancellation loop, and the error is 0.025 dB at tt.
+
+Two real poles could not follow the response
+    The fit put both poles at 2659 MHz with 0.59 dB rms error, and their bandwidth of 1712 MHz fell far short of
+    the 2051 MHz of the cascade at tt, because the response peaks slightly. The poles are fitted as a natural
+    frequency and a Q, which gives a pair at 1934 MHz with a Q of 0.74, 0.20 dB rms and 2031 MHz.
+
+The dc transfer took 23 s
+    With the cancellation source's control held, ngspice fell back to gmin stepping at each of the 101 points of
+    the 2 uA sweep. The sweep takes 5 uA steps.
+
 Open
 ----
+
+The model's sensitivity misses the 15 uA stretch row
+    The model gives 26.1 to 31.3 uA peak-to-peak at a bit error ratio of 1e-12 (``model`` at the four corners,
+    commit f4b5600). The calibration residual of about 7.6 mV, taken with the comparator's offset at three
+    times its 2 mV sigma limit, is worth 8 uA of input. With no residual offset the figure is 10.2 to 13.7 uA.
 
 The OTA's gain range ends above the dark pedestal at ff, 85 C and 1.62 V
     At this crossing of the ranges the OTA keeps 54 dB only from 52 uA of source current up, because a low
