@@ -47,7 +47,7 @@ crossings: cosim layout
 PARAMETERS := build/records/parameters_tt.json
 LONG_RECORDS := ber_curve linearity spectrum calibration_sweep
 
-$(PARAMETERS): model/*.py cells/*.spice
+$(PARAMETERS): $(filter-out model/long_records.py,$(wildcard model/*.py)) $(wildcard cells/*.spice)
 	$(MAKE) cosim layout
 	signoff sim signoff/estia.toml model --corner tt --samples 0
 	mkdir -p build/records
