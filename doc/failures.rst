@@ -236,6 +236,10 @@ The dc transfer took 23 s
     With the cancellation source's control held, ngspice fell back to gmin stepping at each of the 101 points of
     the 2 uA sweep. The sweep takes 5 uA steps.
 
+A malformed device line ran as a clean simulation
+    A test deck with a resistor that lacked its value ran to the end, and ngspice only warned that it ignored
+    the line. The model's command fails on such a warning as on an error.
+
 Open
 ----
 

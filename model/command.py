@@ -15,6 +15,8 @@ from model.loopgain import FAILURE
 from model.records import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
+# ngspice only warns when it drops a malformed device line, so that counts as a failure too
+DROPPED = re.compile(r"(?im)^\s*warning:.*\bignored\b")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 EYE_AMPLITUDE_A = 100e-6
 # one run has no mismatch to draw the comparator's offset from, so its sigma is taken at the specification's limit
@@ -95,7 +97,7 @@ class Simulator:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
-        if done.returncode != 0 or FAILURE.search(log):
+        if done.returncode != 0 or FAILURE.search(log) or DROPPED.search(log):
             raise RecordError(f"ngspice failed on {deck}, see {name}.log")
         return parse_figures(done.stdout)
 

@@ -54,3 +54,64 @@ def test_decks_sweep_the_blocks_alike_and_visit_every_code():
     codes = decks.converter(root, 0.95, 0.95).split("foreach c ")[1].splitlines()[0].split()
     assert codes == [str(code) for code in range(64)]
     assert all("set num_threads=1" in text for text in texts)
+
+
+FREQUENCY = np.logspace(6, np.log10(20e9), 214)
+
+
+def synthetic(circuit_scale=1.0):
+    s = 1j * FREQUENCY / 2e9
+    core = 700 / (1 + s / 0.75 + s ** 2)
+    converter = np.full(len(FREQUENCY), 1.2 + 0j)
+    buffer = np.full(len(FREQUENCY), 1.1 + 0j)
+    current = np.linspace(0, 200e-6, 41)
+    devices = {"m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt": 0.4e-3, "r.xdut.xs2d.xrloadp.rbody": 0.3e-3}
+    return {
+        "circuit": (FREQUENCY, circuit_scale * core * converter * buffer),
+        "core": (FREQUENCY, core), "converter": (FREQUENCY, converter), "buffer": (FREQUENCY, buffer),
+        "noise": (0.5e-3, devices),
+        "trim_outputs_v": 1.6e-3 * (np.arange(64) - 32) + 0.5e-3,
+        "comparator_noise_v": 0.2e-3,
+        "linearity": (current, 0.9 + 700 * current, 924 * (current - 100e-6)),
+        "levels": {},
+    }
+
+
+def test_model_of_a_known_cascade():
+    figures, parameters = command.evaluate(synthetic())
+    assert figures["zt_model_db"] == pytest.approx(20 * np.log10(924), abs=1e-3)
+    assert figures["zt_error_db"] == pytest.approx(0, abs=1e-6)
+    assert figures["pole1_mhz"] == pytest.approx(2000, rel=0.01)
+    assert figures["pole_q"] == pytest.approx(0.75, rel=0.01)
+    assert figures["noise_total_ua"] == pytest.approx(0.5e-3 / 924 * 1e6, rel=1e-3)
+    assert figures["noise_core_ua"] == pytest.approx(0.4e-3 / 924 * 1e6, rel=1e-3)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(0.5)
+    assert figures["calibration_code"] == 31
+    assert figures["model_eye_mv"] == pytest.approx(92.4, rel=0.05)
+    assert parameters["transimpedance_ohm"] == pytest.approx(924, rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_agreement_is_a_magnitude_either_way(scale):
+    figures, _ = command.evaluate(synthetic(scale))
+    assert figures["zt_error_db"] == pytest.approx(abs(20 * np.log10(scale)), abs=1e-6)
+
+
+def test_a_block_on_other_frequencies_is_refused():
+    results = synthetic()
+    results["buffer"] = (FREQUENCY * 1.01, results["buffer"][1])
+    with pytest.raises(RecordError, match="buffer"):
+        command.evaluate(results)
+
+
+def test_simulator_reports_figures_and_refuses_a_failed_run(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    simulator = command.Simulator(tmp_path, header, "")
+    figures = simulator.run("divider", "divider\nv1 a 0 dc 2\nr1 a b 1k\nr2 b 0 1k\n"
+                                       ".control\nop\necho \"half_v = $&v(b)\"\n.endc\n.end\n")
+    assert figures["half_v"] == pytest.approx(1.0)
+    with pytest.raises(RecordError, match="ngspice failed"):
+        simulator.run("dropped", "dropped\nv1 a 0 dc 2\nr1 a b\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(RecordError, match="ngspice failed"):
+        simulator.run("unknown", "unknown\nv1 a 0 dc 2\nx1 a 0 nocell\n.control\nop\n.endc\n.end\n")
