@@ -4,8 +4,8 @@ Model and long records
 The model describes the signal path as a cascade of three blocks, each simulated on transistors in its own
 testbench at the corner of the run. The core is fed by the photodiode model and loaded by the real converter and
 buffer, with the replica and the cancellation loop setting its operating point. Its output is taken as
-tia - vref, because the cancellation OTA's input pair and the replica's low-pass let vref follow tia by about 4%
-at 20 MHz. The converter is driven at the core's levels by ideal sources and loaded by the buffer and the
+tia - vref, because vref follows tia by about 4% at 20 MHz through the cancellation loop and the replica's
+low-pass. The converter is driven at the core's levels by ideal sources and loaded by the buffer and the
 comparator, and the buffer is driven at the converter's levels and loaded by 100 fF and the comparator. The
 product of the three responses is the model's transimpedance. Its midband value is taken at 20 MHz, and two
 poles are fitted to its magnitude from 20 MHz down to 10 dB below midband, as a natural frequency and a Q. The
@@ -50,7 +50,7 @@ The eye and the bit error ratio come from a PRBS7 record of 2^15 bits through th
 phases a bit with the best phase kept. The cancellation loop holds the average at zero, so each bit is plus or
 minus half the peak-to-peak current. The ratio is the mean Gaussian tail over the bits, with the total noise
 and the calibration residual as an offset of the worse sign. The sensitivity is the peak-to-peak current at a
-ratio of 1e-12, found by a search over amplitude. The seeded noise (seed 20261222) gives the noisy eye and the
+ratio of 1e-12, found by a search over amplitude. The seeded noise (seed 1) gives the noisy eye and the
 error count.
 
 Figures at the corners
@@ -273,7 +273,7 @@ Calibration sweep
 
 The residual of the search over offsets before trim from -55 to 56 mV in 0.25 mV steps, with the trim dac's
 outputs at tt. Each offset is searched once with no comparator error, then 200 times with a comparator offset
-of 2 mV sigma and decision noise of 186 uV rms, drawn with seed 20261222.
+of 2 mV sigma and decision noise of 186 uV rms, drawn with seed 1.
 
 .. list-table::
    :header-rows: 1
