@@ -95,7 +95,7 @@ def test_noisy_record_is_seeded_and_counts_errors():
     first = ber.noisy_record(link, 20e-6, bits)
     assert first == ber.noisy_record(link, 20e-6, bits)
     assert first[0] == pytest.approx(len(bits) * ber.tail(1.0), rel=0.1)
-    assert ber.noisy_record(link, 20e-6, bits, seed=1) != first
+    assert ber.noisy_record(link, 20e-6, bits, seed=ber.NOISE_SEED + 1) != first
 
 
 def test_record_of_one_level_fails():
