@@ -245,7 +245,7 @@ Open
 
 The model's sensitivity misses the 15 uA stretch row
     The model gives 26.1 to 31.3 uA peak-to-peak at a bit error ratio of 1e-12 (``model`` at the four corners,
-    commit f4b5600). The calibration residual of about 7.6 mV, taken with the comparator's offset at three
+    commit cf0227d). The calibration residual of about 7.6 mV, taken with the comparator's offset at three
     times its 2 mV sigma limit, is worth 8 uA of input. With no residual offset the figure is 10.2 to 13.7 uA.
 
 The OTA's gain range ends above the dark pedestal at ff, 85 C and 1.62 V

@@ -56,9 +56,9 @@ error count.
 Figures at the corners
 ----------------------
 
-From ``signoff sim signoff/estia.toml model --corner CORNER --samples 0`` on commit f4b5600, with the core
-extracted and the other blocks from their schematics. The tt run was repeated on commit 97270c9 with the same
-figures. ``zt_error_db`` is the row ``model_agreement`` (at most 0.5 dB), and ``sensitivity_uapp`` is the
+From ``signoff sim signoff/estia.toml model --corner CORNER --samples 0`` on commit cf0227d, with the core
+extracted and the other blocks from their schematics. The first runs, on commit f4b5600 with another noise
+seed, gave the same figures except the noisy eye, which differed by at most 1 mV. ``zt_error_db`` is the row ``model_agreement`` (at most 0.5 dB), and ``sensitivity_uapp`` is the
 stretch row ``sensitivity`` (at most 15 uA).
 
 .. list-table::
@@ -156,10 +156,10 @@ stretch row ``sensitivity`` (at most 15 uA).
      - 86.5
      - 82.1
    * - Model eye with the seeded noise (mV), and its errors
-     - 89.7, 0
-     - 94.7, 0
-     - 80.6, 0
-     - 77.9, 0
+     - 88.8, 0
+     - 93.8, 0
+     - 79.6, 0
+     - 77.2, 0
    * - Sensitivity at 1e-12 (uA peak-to-peak)
      - 27.1
      - 26.1
@@ -184,7 +184,7 @@ Long records
 The make targets ``ber_curve``, ``linearity``, ``spectrum`` and ``calibration_sweep`` read the parameters of a
 ``signoff sim signoff/estia.toml model --corner tt --samples 0`` run, copied to
 ``build/records/parameters_tt.json``, and write ``build/records/NAME.csv`` with their figures in
-``build/records/NAME.txt``. Each was run once on commit 97270c9. Every figure below is from the model at tt.
+``build/records/NAME.txt``. Each was run once on commit cf0227d, and once before on commit 97270c9 with another noise seed. Every figure below is from the model at tt.
 
 Bit error ratio
 ~~~~~~~~~~~~~~~
@@ -262,7 +262,7 @@ two poles. The power density is a Welch estimate with a 1.23 MHz resolution.
    * - Lines at 9.8 and 984 MHz
      - -107 and -119 dBV/Hz
    * - Floor between the lines
-     - -155 to -162 dBV/Hz
+     - -155 to -161 dBV/Hz
    * - Power above 700 MHz
      - 12.6%
    * - Power above 1250 MHz
@@ -286,8 +286,8 @@ of 2 mV sigma and decision noise of 186 uV rms, drawn with seed 1.
    * - Worst residual with no comparator error
      - 1.60 mV
    * - Residual rms with the comparator's errors
-     - 2.19 mV
+     - 2.18 mV
    * - Largest residual of the draws
-     - 9.35 mV
+     - 9.16 mV
 
 Beyond the range the code stays at 0 or 63 and the residual grows with the offset.
