@@ -184,7 +184,8 @@ Long records
 The make targets ``ber_curve``, ``linearity``, ``spectrum`` and ``calibration_sweep`` read the parameters of a
 ``signoff sim signoff/estia.toml model --corner tt --samples 0`` run, copied to
 ``build/records/parameters_tt.json``, and write ``build/records/NAME.csv`` with their figures in
-``build/records/NAME.txt``. Each was run once on commit cf0227d, and once before on commit 97270c9 with another noise seed. Every figure below is from the model at tt.
+``build/records/NAME.txt``. Each was run on commit cf0227d, and once before on commit 97270c9 with another
+noise seed. Every figure below is from the model at tt on commit cf0227d.
 
 Bit error ratio
 ~~~~~~~~~~~~~~~
