@@ -224,8 +224,9 @@ Model
 The model's transimpedance was 0.34 dB above the whole circuit's
     At tt the converter gave 1.228 in its own testbench and 1.184 as (s2dp - s2dn)/tia in the whole circuit.
     There vref follows tia by 3.9% at 20 MHz, mostly through the cancellation loop (0.5% with the replica
-    alone), while the converter's testbench held vref on an ideal source. The core's output is now taken as tia - vref in the
-    core's testbench, which holds the replica and the cancellation loop, and the error is 0.025 dB at tt.
+    alone), while the converter's testbench held vref on an ideal source. The core's output is now taken as
+    tia - vref in the core's testbench, which holds the replica and the cancellation loop, and the error is
+    0.025 dB at tt.
 
 Two real poles could not follow the response
     The fit put both poles at 2659 MHz with 0.59 dB rms error, and their bandwidth of 1712 MHz fell far short of

@@ -58,8 +58,9 @@ Figures at the corners
 
 From ``signoff sim signoff/estia.toml model --corner CORNER --samples 0`` on commit cf0227d, with the core
 extracted and the other blocks from their schematics. The first runs, on commit f4b5600 with another noise
-seed, gave the same figures except the noisy eye, which differed by at most 1 mV. ``zt_error_db`` is the row ``model_agreement`` (at most 0.5 dB), and ``sensitivity_uapp`` is the
-stretch row ``sensitivity`` (at most 15 uA).
+seed, gave the same figures except the noisy eye, which differed by at most 1 mV. ``zt_error_db`` is the row
+``model_agreement`` (at most 0.5 dB), and ``sensitivity_uapp`` is the stretch row ``sensitivity`` (at most
+15 uA).
 
 .. list-table::
    :header-rows: 1
