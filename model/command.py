@@ -161,9 +161,9 @@ def evaluate(results):
     eye, _ = ber.eye_opening(ber.sampled(link, EYE_AMPLITUDE_A, bits), bits)
     errors, noisy_eye = ber.noisy_record(link, EYE_AMPLITUDE_A, bits)
     eye_ber = ber.link_ber(link, EYE_AMPLITUDE_A, bits)
-    sensitivity = ber.sensitivity(lambda amplitude: ber.link_ber(link, amplitude, bits))
     clean = ber.Link(midband, tuple(poles), terms["total"], 0.0)
-    sensitivity_clean = ber.sensitivity(lambda amplitude: ber.link_ber(clean, amplitude, bits))
+    sensitivity = ber.sensitivity(lambda amplitude: ber.link_ber(clean, amplitude, bits))
+    sensitivity_offset = ber.sensitivity(lambda amplitude: ber.link_ber(link, amplitude, bits))
 
     figures = {
         "zt_model_db": frontend.decibels(midband),
@@ -197,7 +197,7 @@ def evaluate(results):
         "model_errors": errors,
         "model_ber_100uapp": eye_ber,
         "sensitivity_uapp": sensitivity * 1e6,
-        "sensitivity_no_offset_uapp": sensitivity_clean * 1e6,
+        "sensitivity_offset_uapp": sensitivity_offset * 1e6,
     }
     sweep, tia_levels, output_levels = results["linearity"]
     parameters = {

@@ -49,13 +49,21 @@ def write(path, header, rows):
 
 
 def ber_curve(parameters, folder):
-    link, bits = link_of(parameters), ber.record_bits()
+    link, bits = link_of(parameters, offset=False), ber.record_bits()
     amplitudes = np.arange(4, 61, 1.0)
     ratios = [ber.link_ber(link, amplitude * 1e-6, bits) for amplitude in amplitudes]
     write(folder / "ber_curve.csv", ["amplitude_uapp", "ber"], [[f"{a:g}", f"{r:.4e}"] for a, r in zip(amplitudes, ratios)])
     found = ber.sensitivity(lambda amplitude: ber.link_ber(link, amplitude, bits))
-    return {"sensitivity_uapp": found * 1e6, "ber_at_15uapp": ratios[int(np.flatnonzero(amplitudes == 15)[0])],
-            "residual_offset_mv": link.offset_v * 1e3, "noise_ua": link.noise_a * 1e6}
+
+    # the same curve with the worst calibration residual as a threshold offset
+    shifted = link_of(parameters)
+    shifted_ratios = [ber.link_ber(shifted, amplitude * 1e-6, bits) for amplitude in amplitudes]
+    write(folder / "ber_curve_offset.csv", ["amplitude_uapp", "ber"],
+          [[f"{a:g}", f"{r:.4e}"] for a, r in zip(amplitudes, shifted_ratios)])
+    found_offset = ber.sensitivity(lambda amplitude: ber.link_ber(shifted, amplitude, bits))
+    return {"sensitivity_uapp": found * 1e6, "sensitivity_offset_uapp": found_offset * 1e6,
+            "ber_at_15uapp": ratios[int(np.flatnonzero(amplitudes == 15)[0])],
+            "residual_offset_mv": shifted.offset_v * 1e3, "noise_ua": link.noise_a * 1e6}
 
 
 def linearity(parameters, folder):

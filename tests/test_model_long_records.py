@@ -76,7 +76,10 @@ def test_ber_curve_header_and_falling_ratio(tmp_path):
     assert table[0] == ["amplitude_uapp", "ber"]
     ratios = [float(row[1]) for row in table[1:]]
     assert all(later <= earlier for earlier, later in zip(ratios, ratios[1:]))
-    assert 2 * (2e-3 / 950 * 1e6) < figures["sensitivity_uapp"] < 60
+    # noise alone needs about 2 Q sigma, 2 x 7.03 x 0.8 uA, less where the pulse overshoots (Q of 0.64 here)
+    assert 0.9 * 2 * 7.03 * 0.8 < figures["sensitivity_uapp"] < 1.5 * 2 * 7.03 * 0.8
+    assert figures["sensitivity_offset_uapp"] > figures["sensitivity_uapp"] + 2e-3 / 950 * 1e6
+    assert rows(tmp_path / "ber_curve_offset.csv")[0] == ["amplitude_uapp", "ber"]
 
 
 def test_calibration_sweep_of_an_ideal_dac(tmp_path):
