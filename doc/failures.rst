@@ -218,6 +218,20 @@ vlnggen wrote a file named .so
 A control-section comparison wrote a file
     In ngspice's control language ``let x = (a > b)`` redirects output. The decks use gt and lt.
 
+The flow's report crashed on the fanout count
+    ``sta::max_fanout_violation_count`` ended OpenROAD with a segmentation fault on the final database of
+    ``cal_sar``. The sky130_fd_sc_hd Liberty files give no max_fanout, so there is no fanout limit to count, and
+    the report counts slew and capacitance violations only.
+
+check_placement printed an empty figure
+    It returns nothing, and stops the script with DPL-0033 when a cell overlaps another (seen with a cell
+    moved onto its neighbour). The report prints ``placement = 0`` only after the call returns.
+
+A short planted as a special wire was not counted
+    A met2 rectangle added across the routing as a special wire of a signal net gave no marker from the
+    router's DRC check on the final database. The same shape drawn as an ordinary wire of a new net gave 31
+    shorts, which confirmed that final_drc counts markers of every rule.
+
 Open
 ----
 
