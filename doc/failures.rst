@@ -218,6 +218,12 @@ vlnggen wrote a file named .so
 A control-section comparison wrote a file
     In ngspice's control language ``let x = (a > b)`` redirects output. The decks use gt and lt.
 
+Icarus flagged every known output as unknown
+    A check of trim, done and strobe by ``$isunknown({trim, done, strobe})`` failed on every cycle of a clean
+    search, because Icarus Verilog 13 returns 1 for that concatenation even when every bit is known. The
+    testbench tests a reduction xor of the outputs against x instead, which still fails when the reset of
+    trim is removed.
+
 The flow's report crashed on the fanout count
     ``sta::max_fanout_violation_count`` ended OpenROAD with a segmentation fault on the final database of
     ``cal_sar``. The sky130_fd_sc_hd Liberty files give no max_fanout, so there is no fanout limit to count, and

@@ -81,13 +81,14 @@ module cal_sar_tb;
     do begin
       @(posedge clk);
       #1 cycles++;
-      if (done !== 1'b1 && trim === 6'bx) fail($sformatf("%s: unknown trim before done", name));
+      // icarus's $isunknown reports a known concatenation as unknown, so a reduction xor stands in
+      if (^{trim, done, strobe} === 1'bx) fail($sformatf("%s: unknown output during the search", name));
     end while (done !== 1'b1 && cycles < SearchCycles + 20);
 
     if (cycles != SearchCycles)
       fail($sformatf("%s: done rose %0d cycles after release, not %0d", name, cycles, SearchCycles));
     if (strobes != 6) fail($sformatf("%s: %0d strobes, not 6", name, strobes));
-    if ($isunknown(trim) || trim > nearest_code(offset) + 1 || trim + 1 < nearest_code(offset))
+    if (^trim === 1'bx || trim > nearest_code(offset) + 1 || trim + 1 < nearest_code(offset))
       fail($sformatf("%s: code %0d, nearest %0d", name, trim, nearest_code(offset)));
 
     // toggle q so that a search still running would move the code
