@@ -65,6 +65,8 @@ def worst(values):
 
 
 def make(work, arguments, log):
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set")
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=2", *arguments]
     environment = dict(os.environ, TMPDIR="/tmp")
@@ -98,7 +100,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     try:
         values = run(work)
-    except (FlowError, OSError, KeyError) as error:
+    except (FlowError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     for name, value in {**values, **worst(values)}.items():

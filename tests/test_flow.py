@@ -76,3 +76,9 @@ def test_missing_and_garbled_klayout_reports_fail(tmp_path):
     database.write_text("<report-database><items/></report-database>")
     with pytest.raises(FlowError, match="no DRC rules"):
         run.klayout_drc_count(database)
+
+
+def test_flow_without_its_home_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    assert run.main(["--work", str(tmp_path)]) == 1
+    assert "FLOW_HOME" in capsys.readouterr().err
