@@ -199,8 +199,8 @@ that step, because the router checks every net's connectivity when it finishes.
 Results
 -------
 
-From ``signoff sim signoff/estia.toml logic`` and ``signoff sim signoff/estia.toml flow`` on the files of commit
-174da9a. Both benches have no corners, so no sample count applies.
+From ``signoff sim signoff/estia.toml logic`` and ``signoff sim signoff/estia.toml flow`` on commit b1f267e.
+Both benches have no corners, so no sample count applies.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,7 @@ From ``signoff sim signoff/estia.toml logic`` and ``signoff sim signoff/estia.to
      - met
    * - flow run time, 2 threads
      -
-     - 2 min 56 s
+     - 2 min 9 s (2 min 56 s in an earlier run)
      -
 
 The worst hold path is the removal check of the state registers' reset, which is driven by the second
