@@ -28,13 +28,17 @@ RECORDS ?= build/signoff/estia/spec
 BER_CURVE ?= build/records/ber_curve.csv
 
 # doc/core_layout.png comes from make layout and is not redrawn here
+# RUN_COMMIT names the commit of the recorded run where the tree has moved on since
 plots: doc/core_layout.png
-	$(PYTHON) doc/plots.py $(RECORDS) --ber $(BER_CURVE)
+	$(PYTHON) doc/plots.py $(RECORDS) --ber $(BER_CURVE) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
-# the datasheet's table, from the last signoff run of estia.toml on this tree
+# the datasheet's tables, from the last signoff run of estia.toml
+RUN_COMMIT ?=
 characteristics:
-	$(PYTHON) doc/characteristics.py build/signoff/estia --commit $$(git describe --always --dirty) \
+	$(PYTHON) doc/characteristics.py build/signoff/estia --commit $(or $(RUN_COMMIT),$$(git describe --always --dirty)) \
 		> doc/characteristics.rst.new && mv doc/characteristics.rst.new doc/characteristics.rst
+	$(PYTHON) doc/characteristics.py build/signoff/estia --model --commit $(or $(RUN_COMMIT),$$(git describe --always --dirty)) \
+		> doc/model_figures.rst.new && mv doc/model_figures.rst.new doc/model_figures.rst
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -132,60 +132,71 @@ The corners of the characteristics below are tt (1.8 V, 27 C), ss_cold (ss, 1.62
 Electrical characteristics
 --------------------------
 
-CHARACTERISTICS
+The table is written by ``make characteristics`` from the values of a sign-off run, and names that run in its
+first line. Minimum and maximum are taken over the four corners and, where a row asks for them, over 12
+mismatch samples a corner and over the average photocurrents of 0 and 200 uA. Typical is the value at tt.
+A source of "extracted" means the whole circuit simulated with the drawn core extracted (capacitance only)
+and every other block from its schematic with estimated wire loads. Rows printed with no limit are figures
+that the specification asks to be shown beside a row.
+
+.. include:: characteristics.rst
+
+Every row was met in ``signoff run signoff/estia.toml`` on commit 01152a4, whose verdict was SIGNOFF PASS,
+and the planted faults of that configuration were caught. The transistor eye of 79.5 mV at ff_cold compares
+with 82.1 mV from the model at the same corner (Model, below).
 
 Calibration
 -----------
 
-The search logic runs on clk. A low rst_n or a low en holds it in reset with the trim code at 32, the middle
-of the range. After both are high, reset is released through a two-stage synchroniser, and the logic waits
-128 cycles for the bias and the cancellation loop to settle. It then decides the six bits from trim5 down.
-For each bit it sets the trial code, waits a dwell of 8 cycles, pulses the comparator's strobe for one cycle
-and keeps or clears the bit on the next cycle, which is also the next bit's trial cycle. A high decision
-means that the output still sits above zero, so the trial bit is cleared.
+A low rst_n or a low en holds the search logic in reset with the trim code at 32, the middle of the range.
+After both are high, the logic waits 128 cycles of clk for the bias and the cancellation loop to settle, then
+decides the six bits from trim5 down, ten cycles a bit, with one comparator strobe each. done is asserted
+191 cycles after the release (7.64 us at 25 MHz), and the code then stays fixed until rst_n or en falls.
+Every start-up, by reset or by en, repeats the search. The input must be dark while the search runs. The
+cycle-by-cycle timing, the logic's testbenches and its OpenROAD flow are in the reference page of the search
+logic (Search logic, Timing).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 45 15 15
+The trim DAC steers binary currents of a 0.5 uA unit into the converter's loads, so codes 31 and 32 sit one
+unit either side of zero and the range is about +-50 mV at the output. Its step at every code, the offset
+before trim and the residual after the search are given by the model below.
 
-   * - Event, counted from the release of reset
-     - Cycles
-     - Time at 25 MHz
-   * - settling ends, trial code 32 held
-     - 130
-     - 5.20 us
-   * - first strobe, for trim5
-     - 139
-     - 5.56 us
-   * - decision on trim5, trial of trim4
-     - 140
-     - 5.60 us
-   * - each further decision
-     - 10 more
-     - 0.40 us more
-   * - decision on trim0
-     - 190
-     - 7.60 us
-   * - done asserted
-     - 191
-     - 7.64 us
-
-The input must be dark while the search runs. done stays high and the code stays fixed until rst_n or en
-falls. Every start-up, by reset or by en, repeats the search. The trim DAC steers binary currents of a
-0.5 uA unit into the converter's loads, so codes 31 and 32 sit one unit either side of zero. The step of
-every code is in the model section below.
+In the same run, the 48 calibration runs (12 mismatch samples at each corner) started from 0.60 to 12.3 mV
+of offset and ended within 1.95 mV, with the final code at least 23 codes from either rail. The search took
+7.62 us from the release of rst_n in the testbench to done, and the offset moved by less than 0.1 mV after a
+step to 200 uA and back.
 
 Start-up
 --------
 
 After the supply ramp, and after en rises, the bias, the core and the cancellation loop settle within the
 start-up figure of the table, well inside the 128 cycles that the search waits before its first decision.
-While en is low the bias lines are pulled off, so the front end draws only leakage.
+While en is low the bias lines are pulled off and the search is held in reset. The supply current with en
+low is not characterised.
 
 Model
 -----
 
-MODEL
+The model in ``model/`` describes the signal path as a cascade of the core, the converter and the buffer,
+each simulated on transistors in its own testbench at the corner of the run (the core extracted), and fits two
+poles to the product. Its noise terms are each block's devices' shares of the whole circuit's output noise,
+integrated from 1 MHz to 1 GHz and referred to the input. The trim DAC's output is taken at every one of the
+64 codes, and a model of the search gives the calibration residual for the worst untrimmed offset, with the
+comparator's error taken as three times its 2 mV sigma limit and its noise. The eye and the bit error ratio
+come from a PRBS7 record of 2^15 bits through the two poles with Gaussian noise. The method and the long
+records (the bit error ratio curve, the linearity up to 200 uA, the output spectrum and a calibration sweep)
+are described in the reference page of the model (Model and long records).
+
+The figures below are from the command bench ``model`` of the same sign-off run. The offset before trim is
+the systematic part only, because the model runs without mismatch. The comparator's noise is an estimate from
+``.noise`` with the strobe low, because ngspice has no periodic noise analysis, and it holds only the input
+filters' noise, not that of the latch while it decides.
+
+.. include:: model_figures.rst
+
+The sensitivity at a bit error ratio of 1e-12 from noise and interference is 10.2 to 13.7 uA peak-to-peak,
+within the 15 uA stretch goal. Taken with the worst calibration residual as a threshold offset it is 26 to
+31 uA. That residual is a bound from the comparator's offset limit, while the whole circuit on transistors
+calibrated to within 1.95 mV in every mismatch run.
 
 Layout
 ------
@@ -194,7 +205,9 @@ The core (the regulated-cascode stage, the gain stage and their resistors) is dr
 with klayout.db from the sizes in ``cells/core.spice``. M1, the booster and the input sink are placed as
 common-centroid groups with dummies, and the poly resistors as matched strips. The drawn core is clean in
 Magic's and KLayout's DRC and matches its schematic in netgen, and every whole-circuit figure of the table
-above is simulated with its extracted capacitance.
+above is simulated with its extracted capacitance (495 fF of wiring). Its bounding box is 8718 um2, from
+``signoff run signoff/core.toml`` on commit f6b6991, the last commit that changed the core's netlist or its
+drawing.
 
 .. image:: core_layout.png
    :alt: layout of the drawn core
@@ -202,4 +215,31 @@ above is simulated with its extracted capacitance.
 Plots
 -----
 
-PLOTS
+Each plot is written by ``make plots`` (``doc/plots.py``) from the records of the sign-off run on commit
+01152a4 and, for the bit error ratio, from ``make ber_curve`` on the model's parameters at tt of that run.
+Each names its source in its footnote.
+
+.. figure:: transimpedance.png
+   :alt: differential transimpedance against frequency at four corners
+
+   Differential transimpedance at tt, ss_cold, ss_hot and ff_cold, dark and at 200 uA, core extracted.
+
+.. figure:: eye.png
+   :alt: eye diagrams at tt and at the worst corner
+
+   Eye for 100 uA peak-to-peak PRBS7 at 50 uA average and 1.25 Gb/s, after calibration, core extracted.
+
+.. figure:: noise.png
+   :alt: input-referred noise density against frequency
+
+   Input-referred noise density, output noise over the midband transimpedance, core extracted.
+
+.. figure:: calibration.png
+   :alt: output offset and trim code during the search
+
+   Output offset and trim code during the search, tt, mismatch sample 1, core extracted.
+
+.. figure:: ber.png
+   :alt: bit error ratio against input amplitude from the model
+
+   Bit error ratio against peak-to-peak input at 50 uA average, from the model at tt.

@@ -51,136 +51,24 @@ phases a bit with the best phase kept. The cancellation loop holds the average a
 minus half the peak-to-peak current. The ratio is the mean Gaussian tail over the bits with the total noise.
 The sensitivity is the peak-to-peak current at a ratio of 1e-12, found by a search over amplitude, from the
 noise and the inter-symbol interference alone. The same search with the worst calibration residual as a
-threshold offset of the worse sign is printed beside it as ``sensitivity_offset_uapp``. The seeded noise (seed 1) gives the noisy eye and the
-error count.
+threshold offset of the worse sign is printed beside it as ``sensitivity_offset_uapp``. The seeded noise
+(seed 1) gives the noisy eye and the error count.
 
 Figures at the corners
 ----------------------
 
-From ``signoff sim signoff/estia.toml model --corner CORNER --samples 0`` on commit cf0227d, with the core
-extracted and the other blocks from their schematics. The first runs, on commit f4b5600 with another noise
-seed, gave the same figures except the noisy eye, which differed by at most 1 mV. ``zt_error_db`` is the row
-``model_agreement`` (at most 0.5 dB), and ``sensitivity_uapp`` is the stretch row ``sensitivity`` (at most
-15 uA).
+The model's figures at the four corners, from the command bench ``model`` of ``signoff run
+signoff/estia.toml`` on commit 01152a4, are tabled in the datasheet (Model). ``zt_error_db`` is held by the
+row ``model_agreement`` (at most 0.5 dB), and was at most 0.050 dB (ss_hot). ``sensitivity_uapp`` is the
+stretch row ``sensitivity`` (at most 15 uA).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - Model transimpedance (dBohm)
-     - 59.55
-     - 60.01
-     - 58.74
-     - 58.28
-   * - Whole circuit (dBohm)
-     - 59.52
-     - 59.97
-     - 58.69
-     - 58.25
-   * - zt_error_db
-     - 0.025
-     - 0.048
-     - 0.050
-     - 0.033
-   * - Core (ohm), converter and buffer gain
-     - 725, 1.228, 1.065
-     - 653, 1.335, 1.149
-     - 638, 1.252, 1.083
-     - 636, 1.223, 1.056
-   * - Poles, natural frequency (MHz) and Q
-     - 1934, 0.74
-     - 1636, 0.77
-     - 1348, 0.77
-     - 2487, 0.70
-   * - Fit error, rms (dB)
-     - 0.20
-     - 0.17
-     - 0.15
-     - 0.18
-   * - Bandwidth of the poles, of the cascade, of the whole circuit (MHz)
-     - 2031, 2122, 2117
-     - 1772, 1838, 1827
-     - 1462, 1503, 1495
-     - 2466, 2558, 2565
-   * - Noise, total (uA rms)
-     - 0.805
-     - 0.795
-     - 0.985
-     - 0.738
-   * - Noise, core and converter with buffer (uA rms)
-     - 0.532, 0.551
-     - 0.504, 0.568
-     - 0.586, 0.743
-     - 0.488, 0.489
-   * - Noise, cancellation, bias lines, replica, trim dac, other (uA rms)
-     - 0.131, 0.139, 0.060, 0.147, 0.025
-     - 0.122, 0.130, 0.053, 0.142, 0.022
-     - 0.134, 0.123, 0.060, 0.194, 0.029
-     - 0.129, 0.161, 0.071, 0.140, 0.022
-   * - Offset before trim, no mismatch (mV)
-     - 0.65
-     - 0.75
-     - 0.72
-     - 0.57
-   * - Trim step, mean, least and largest (mV)
-     - 1.60, 1.45, 1.60
-     - 1.58, 1.41, 1.59
-     - 1.66, 1.48, 1.67
-     - 1.53, 1.40, 1.54
-   * - Trim DNL and INL (LSB)
-     - 0.093, 0.047
-     - 0.110, 0.055
-     - 0.107, 0.053
-     - 0.086, 0.043
-   * - Comparator noise, estimate from .noise (uV rms)
-     - 186
-     - 154
-     - 191
-     - 173
-   * - Calibration residual, worst (mV)
-     - 7.63
-     - 7.61
-     - 7.70
-     - 7.56
-   * - Calibration residual at the corner's own offset, no comparator error (mV)
-     - 0.80
-     - 0.66
-     - 0.77
-     - 0.83
-   * - Model eye, 100 uA peak-to-peak at 50 uA (mV)
-     - 94.9
-     - 100.2
-     - 86.5
-     - 82.1
-   * - Model eye with the seeded noise (mV), and its errors
-     - 88.8, 0
-     - 93.8, 0
-     - 79.6, 0
-     - 77.2, 0
-   * - Sensitivity at 1e-12, noise and interference (uA peak-to-peak)
-     - 11.2
-     - 11.0
-     - 13.7
-     - 10.2
-   * - Sensitivity with the worst calibration residual as an offset (uA peak-to-peak)
-     - 27.1
-     - 26.1
-     - 31.3
-     - 28.5
-
-The transistor link testbench gave an eye of 79.5 mV at ff_cold on its last sign-off run, against 82.1 mV from
-the model. The total noise at ss_hot agrees with the 0.99 uA of the ``noise`` row there. The sensitivity
+In the same run the transistor link testbench gave an eye of 79.5 mV at ff_cold, against 82.1 mV from the
+model. The total noise at ss_hot agrees with the 0.99 uA of the ``noise`` row there. The sensitivity
 from noise and interference is 10 to 14 uA, within the stretch row's 15 uA. The
 worst calibration residual of about 7.6 mV, taken as an offset ahead of the decision, is worth about 8 uA more
 and would miss that row. It comes almost wholly from the comparator's offset at three times the 2 mV sigma
 limit, while the calibrated offset of the whole circuit on transistors stays within 1.95 mV over 48 mismatch
-runs. The row ``model_agreement`` was judged only by these four ``signoff sim``
-runs, because ``signoff run --only`` takes groups of checks and not a single row.
+runs.
 
 Long records
 ------------
@@ -188,34 +76,58 @@ Long records
 The make targets ``ber_curve``, ``linearity``, ``spectrum`` and ``calibration_sweep`` read the parameters of a
 ``signoff sim signoff/estia.toml model --corner tt --samples 0`` run, copied to
 ``build/records/parameters_tt.json``, and write ``build/records/NAME.csv`` with their figures in
-``build/records/NAME.txt``. Each was run on commit cf0227d, and once before on commit 97270c9 with another
-noise seed. Every figure below is from the model at tt on commit cf0227d.
+``build/records/NAME.txt``. ``make`` runs that simulation itself when the file is missing or older than the
+model. Every figure below is from the model at tt with the parameters of the sign-off run on commit 01152a4,
+copied into that file, and each record was run on that commit. The linearity, the spectrum and the calibration
+sweep gave the same figures on commit cf0227d.
 
 Bit error ratio
 ~~~~~~~~~~~~~~~
 
 The ratio over the PRBS7 record of 2^15 bits at 50 uA average, from 4 to 60 uA peak-to-peak in 1 uA steps, with
-0.805 uA rms of noise and the 7.63 mV residual offset. The file's header is ``amplitude_uapp,ber``.
+0.805 uA rms of noise, written to ``ber_curve.csv`` (header ``amplitude_uapp,ber``). The same curve with the
+worst calibration residual of 7.63 mV as a threshold offset of the worse sign is written to
+``ber_curve_offset.csv``. Both were made by ``make ber_curve`` on commit 01152a4, from the parameters of the
+model at tt in the sign-off run of that commit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 30 35 35
 
    * - Peak-to-peak input (uA)
-     - Bit error ratio
+     - Noise and interference
+     - With the residual offset
+   * - 8
+     - 1.7e-7
+     - 0.50
+   * - 10
+     - 1.3e-10
+     - 0.50
+   * - 11
+     - 2.1e-12
+     - 0.50
+   * - 12
+     - 2.2e-14
+     - 0.49
    * - 15
-     - 0.275
+     - 2.9e-21
+     - 0.28
    * - 20
+     - 4.6e-36
      - 1.9e-3
    * - 25
+     - 5.1e-55
      - 3.7e-9
    * - 27
+     - 9.1e-64
      - 1.4e-12
    * - 30
+     - 3.8e-78
      - 6.4e-19
 
-The search gives 27.08 uA at 1e-12. Below about 16 uA the residual offset alone shuts the eye for the worse
-sign, and the ratio stays near 0.5 down to 4 uA.
+The search gives 11.16 uA at 1e-12 from noise and interference, and 27.08 uA with the residual offset. Below
+about 16 uA the residual offset alone shuts the eye for the worse sign, and that ratio stays near 0.5 down to
+4 uA.
 
 Linearity
 ~~~~~~~~~

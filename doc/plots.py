@@ -380,17 +380,33 @@ def plot_calibration(folders, commit, **_):
                           f"{netlist_source([run])}, commit {commit}")
 
 
+BER_FLOOR = 1e-16
+TARGET_BER = 1e-12
+
+
+def offset_curve(ber_curve):
+    """The curve with the worst calibration residual as an offset, written beside the first one."""
+    path = Path(ber_curve)
+    return path.with_name(f"{path.stem}_offset{path.suffix}")
+
+
 def plot_ber(folders, commit, ber_curve, **_):
-    amplitudes, ratios = read_ber_curve(ber_curve)
-    drawn = ratios > 0
     figure, axis = new_figure()
-    axis.semilogy(amplitudes[drawn], ratios[drawn], color="tab:blue", marker=".", linewidth=1)
+    curves = ((ber_curve, "noise and interference", "-"),
+              (offset_curve(ber_curve), "with the worst calibration residual", "--"))
+    for path, label, style in curves:
+        amplitudes, ratios = read_ber_curve(path)
+        shown = ratios >= BER_FLOOR
+        axis.semilogy(amplitudes[shown], ratios[shown], color="tab:blue", linestyle=style, marker=".",
+                      linewidth=1, label=label)
+    axis.axhline(TARGET_BER, color="black", linewidth=0.6, linestyle=":")
+    axis.set_ylim(BER_FLOOR, 1)
     axis.set_xlabel("input amplitude (µA peak-to-peak)")
     axis.set_ylabel("bit error ratio")
-    axis.grid(True, which="both", linewidth=0.3)
-    zeros = int(np.sum(~drawn))
-    left_out = f", {zeros} point{'s' if zeros > 1 else ''} at a ratio of 0 not drawn" if zeros else ""
-    return finish(figure, f"model, {Path(ber_curve).name}{left_out}, commit {commit}")
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.legend(fontsize=8, loc="upper right")
+    return finish(figure, f"model at tt, {Path(ber_curve).name} and {offset_curve(ber_curve).name}, "
+                          f"ratios below {BER_FLOOR:g} not drawn, commit {commit}")
 
 
 def check_layout(path=LAYOUT):
@@ -417,11 +433,12 @@ def main(argv=None):
                         help="spec folder of a signoff run, or signoff sim folders (default %(default)s)")
     parser.add_argument("--ber", default="build/records/ber_curve.csv", help="the model's bit error ratio curve")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("--commit", help="the commit of the recorded run, where the tree has moved on since")
     arguments = parser.parse_args(argv)
 
     # the commit is read before any picture is written, because the pictures are tracked
     try:
-        commit = revision()
+        commit = arguments.commit or revision()
         folders = [spec_folder(path) for path in arguments.runs]
         check_layout()
     except RecordError as error:

@@ -18,14 +18,15 @@ def test_values_grouped_by_row():
 
 def test_summary_takes_extremes_and_typical():
     values = characteristics.read_values(CASES / "run" / "spec" / "values.csv")
-    assert characteristics.summary(values["transimpedance"]) == ("57.9", "59.5 to 59.6", "60.0")
+    assert characteristics.summary(values["transimpedance"]) == ("57.9", "59.5 to 59.6", "60")
     assert characteristics.summary(values["pedestal_sigma"]) == ("7.30", "7.30", "8.90")
+    assert characteristics.summary([("tt", 106.2, "deg"), ("tt", 106.4, "deg")]) == ("106", "106", "106")
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_either_order(order):
     measured = [("ss_hot", 2.0, "V"), ("tt", 3.0, "V"), ("ff_cold", 5.0, "V")][::order]
-    assert characteristics.summary(measured) == ("2.00", "3.00", "5.00")
+    assert characteristics.summary(measured) == ("2", "3", "5")
 
 
 def test_statuses_from_report():
@@ -55,3 +56,18 @@ def test_garbled_value_rejected():
 def test_missing_run_rejected(tmp_path):
     with pytest.raises(FileNotFoundError):
         characteristics.read_values(tmp_path / "spec" / "values.csv")
+
+
+def test_model_table_by_corner():
+    text = characteristics.model_table(CASES / "run", ["tt"])
+    lines = text.splitlines()
+    first = lines.index("   * - midband transimpedance, model")
+    assert lines[first + 1:first + 3] == ["     - dBohm", "     - 1.00"]
+    assert "     - 23.0" in lines
+
+
+def test_model_table_refuses_a_missing_figure_or_corner():
+    with pytest.raises(KeyError):
+        characteristics.model_table(CASES / "run", ["tt", "ss_hot"])
+    with pytest.raises(FileNotFoundError):
+        characteristics.model_table(CASES / "run", ["ff_cold"])

@@ -282,10 +282,18 @@ def test_a_missing_corner_fails_the_transimpedance_plot(tmp_path):
 
 def test_the_model_plot_says_model(tmp_path):
     path = write(tmp_path / "ber_curve.csv", "amplitude_uapp,ber\n10,1e-3\n15,1e-12\n20,0\n")
+    write(tmp_path / "ber_curve_offset.csv", "amplitude_uapp,ber\n10,0.4\n15,1e-3\n20,1e-12\n")
     figure = plots.plot_ber([tmp_path], "0000000", ber_curve=path)
     footnote = " ".join(text.get_text() for text in figure.texts)
-    assert footnote.startswith("model") and "1 point at a ratio of 0" in footnote
+    assert footnote.startswith("model") and "below 1e-16 not drawn" in footnote
+    assert [len(line.get_xdata()) for line in figure.axes[0].get_lines()[:2]] == [2, 3]
     plots.plt.close(figure)
+
+
+def test_the_model_plot_needs_the_offset_curve(tmp_path):
+    path = write(tmp_path / "ber_curve.csv", "amplitude_uapp,ber\n10,1e-3\n15,1e-12\n")
+    with pytest.raises(RecordError):
+        plots.plot_ber([tmp_path], "0000000", ber_curve=path)
 
 
 def test_dirty_tree_is_named(tmp_path):
