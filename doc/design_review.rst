@@ -67,8 +67,10 @@ case is still open, its row stands in ``signoff/pending``.
    * - done rises in the same cycle as the last decision
      - moderate
      - done is asserted the cycle after the decision on trim0, 191 cycles after reset is released
-     - ``calibration`` prints cal_time_us; the logic's own bench is not built yet
-     - 7.62 us in every run (release falls mid-cycle), met
+     - ``calibration`` prints cal_time_us; the logic's own bench checks done at exactly 191 cycles and a
+       code that never changes while done is high
+     - 7.62 us in every run (release falls mid-cycle); logic failures 0 (``signoff run`` on commit
+       01152a4), met
    * - A pfet gain stage puts tia below the lvt pairs' input range at ss_cold
      - serious
      - nfet lvt common source with R2 from vdd
@@ -94,10 +96,10 @@ case is still open, its row stands in ``signoff/pending``.
    * - An offset of -20 mV, or a model 3 dB low, passes a row with only a maximum, and a signed worst case
        hides it behind any positive sample
      - serious
-     - offset figures are magnitudes taken for each run before the worst is picked; the model's
-       zt_error_db will be the same
-     - pytest cases with large negative offsets; the model is not built yet
-     - offsets met; the model row is pending
+     - offset figures are magnitudes taken for each run before the worst is picked, and so is the model's
+       zt_error_db
+     - pytest cases with large negative offsets; the model's command takes the magnitude at each corner
+     - offsets met; zt_error_db at most 0.050 dB (``signoff run`` on commit 01152a4), met
 
 Review of the first circuit
 ---------------------------
@@ -168,9 +170,11 @@ another run.
      - ``wires_top`` keeps iin and tia, read in ``cells/wires.spice``
    * - R10. A schematic-only Rf fault moves no figure once the core is extracted
      - serious
-     - the fault will change both views
-     - the fault's row
-     - open: the fault comes with the model, and stands in ``signoff/pending``
+     - the fault halves Rf's length in ``cells/core.spice``, from which the layout script reads its size, and
+       its build is ``make layout``, so both views change
+     - the fault ``rf_half_length`` on the row transimpedance
+     - caught in ``signoff run`` on commit 01152a4: 6 of 8 runs below 54 dBohm, 52.9 to 53.1 dBohm at
+       ff_cold, tt and ss_hot, and 18.8 and 35.2 dBohm at 200 uA at ss_cold and ss_hot, met
 
 Review of the changed plan
 --------------------------
@@ -237,8 +241,8 @@ specification, the plan and a description of these changes, ran nothing, and rep
    * - The planted Rf fault names a cell that no longer exists and would change one view only
      - minor
      - as R10
-     - the fault's row
-     - open, as R10
+     - the fault ``rf_half_length`` on the row transimpedance
+     - caught, as R10
    * - The replica's own loops are never checked for stability
      - minor
      - the replica's booster and gain loops are cut like the core's
