@@ -1,6 +1,6 @@
 * bias: nfet reference diode on ibias, pfet diode line from an nfet mirror, both clamped off while en is low
-* nbf and pbf are the same lines behind 100 kohm and 2 pF for the devices that feed the core's input,
-* because a 32-to-1 mirror would otherwise put the diode's noise on iin
+* nbf and pbf are the same lines behind 100 kohm for the devices that feed the core's input, because a
+* 32-to-1 mirror would otherwise put the diode's noise on iin. their 2 pF capacitors sit in the core
 .subckt bias ibias en nb pb nbf pbf vdd vss
 
 * reference diodes
@@ -9,11 +9,9 @@ xmn nb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 p
 xmm pb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp pb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* filtered lines for the core
+* filter resistors of the core's lines
 xrnf nb nbf vss sky130_fd_pr__res_high_po W=0.69 L=210.74 $ 100 kohm
-xcnf nbf vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
 xrpf pb pbf vss sky130_fd_pr__res_high_po W=0.69 L=210.74
-xcpf pbf vdd sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * enable
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,7 +1,7 @@
 * core: regulated-cascode input stage into a shunt-feedback common-source gain stage, the drawn unit
 * m1 is an lvt common gate on iin; the lvt booster mb drives its gate against iin, which lowers the input
 * resistance by the booster gain, so the 0.3 pF photodiode pole is not the dominant one.
-* the bias lines arrive filtered from the bias block.
+* the bias lines arrive through the bias block's filter resistors, and their capacitors are here.
 .subckt core iin tia nbf pbf en vdd vss
 
 * common gate and load
@@ -27,6 +27,12 @@ xmbh boost enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 p
 
 * input sink
 xms iin nbf vss vss sky130_fd_pr__nfet_01v8 L=1 W=122 nf=16 ad={0.29*122} as={0.29*122} pd={2*122+0.58} ps={2*122+0.58} $ 0.64 mA
+
+* bias line filters
+* each line's 2 pF returns to the core's own rail, so a difference between the bias block's rails and the
+* core's above 1 MHz is filtered like the line's own noise
+xcnf nbf vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF, 0.8 MHz with the 100 kohm in bias
+xcpf pbf vdd sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
 
 * gain stage
 xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=48 nf=32 ad={0.29*48} as={0.29*48} pd={2*48+0.58} ps={2*48+0.58} $ wide for matching, 2 mV sigma against the replica's 4 mV
