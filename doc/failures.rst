@@ -76,6 +76,14 @@ A longer input sink upset the operating point
     to 88 uA and dropped the whole path to 44.9 dBohm at ss_cold. The cause was not traced, and the sink stays
     at L=1.
 
+A difference between the bias block's ground and the core's reached the input
+    The filtered lines nbf and pbf held their 2 pF against the rails of ``bias``, so a difference between
+    that block's ground and the core's moved the input sink's gate with it. ``ground_return`` (``signoff sim``
+    at the four corners, on commit fe672fc with the testbench added) gave 4.1 to 5.5 uA of input-referred
+    current for each mV of difference at 10 MHz. The capacitors now sit in the drawn core against its own
+    rails, so the line's 100 kohm filters the difference above 0.8 MHz, and the row bias_return holds the
+    figure at 10 MHz under 500 nA per mV. The drawn core grew from 8718 to 13561 um2.
+
 Converter, buffer and comparator
 --------------------------------
 
@@ -243,6 +251,13 @@ A short planted as a special wire was not counted
     router's DRC check on the final database. The same shape drawn as an ordinary wire of a new net gave 31
     shorts, which confirmed that final_drc counts markers of every rule.
 
+The start-up measurement counted the disable edge
+    With the filter capacitors in the drawn core, the en trunk runs beside nbf for the height of the cell and
+    couples 1.95 fF into it, so tia had moved 1.6 mV at the first sample of en's falling edge. The power window
+    of the start-up measurement ended at en's mid-crossing, so that sample fell inside it, and the row startup
+    read the whole window, 7.0 us, at tt and ff_cold (``signoff run`` on commit 6b0a2e7). The window now ends
+    at the last sample where en is still at its high level. The same records then give 1.7 to 4.0 us.
+
 Model
 -----
 
@@ -269,10 +284,12 @@ A malformed device line ran as a clean simulation
 Open
 ----
 
-The model's sensitivity misses the 15 uA stretch row
-    The model gives 26.1 to 31.3 uA peak-to-peak at a bit error ratio of 1e-12 (``model`` at the four corners,
-    commit cf0227d). The calibration residual of about 7.6 mV, taken with the comparator's offset at three
-    times its 2 mV sigma limit, is worth 8 uA of input. With no residual offset the figure is 10.2 to 13.7 uA.
+The model's sensitivity with the calibration residual as an offset is 26 to 31 uA
+    The stretch row takes the sensitivity from noise and inter-symbol interference, 10.2 to 13.7 uA
+    peak-to-peak at a bit error ratio of 1e-12 (``model`` in ``signoff run`` on commit 01152a4). Taken with
+    the worst calibration residual of about 7.6 mV as a threshold offset, the model gives 26.1 to 31.3 uA. That
+    residual takes the comparator's offset at three times its 2 mV sigma limit, so the figure is a bound and not
+    a measured yield.
 
 The OTA's gain range ends above the dark pedestal at ff, 85 C and 1.62 V
     At this crossing of the ranges the OTA keeps 54 dB only from 52 uA of source current up, because a low

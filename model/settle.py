@@ -41,7 +41,11 @@ def measure(table):
     rises = rises[rises > ramp_end]
     if len(falls) != 1 or len(rises) != 1 or not falls[0] < rises[0]:
         raise RecordError("en must fall once and rise once after the supply ramp")
-    windows = {"power": (ramp_end, falls[0]), "enable": (rises[0], time[-1])}
+    # the power window ends as en leaves its high level, because the disable edge itself moves the nodes
+    high = np.flatnonzero((time < falls[0]) & (table["en"] >= 0.99 * level))
+    if len(high) == 0 or time[high[-1]] <= ramp_end:
+        raise RecordError("en is never high between the supply ramp and its fall")
+    windows = {"power": (ramp_end, time[high[-1]]), "enable": (rises[0], time[-1])}
     figures, worst = {}, 0.0
     for event, (start, stop) in windows.items():
         longest = 0.0

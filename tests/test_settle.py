@@ -68,3 +68,22 @@ def test_missing_and_garbled_records_fail(tmp_path):
     path = tmp_path / "startup.txt"
     path.write_text("time supply en tia vref\n0 0 0 0 0\n1 1 1 1 1\n")
     assert settle.main([str(path)]) == 1
+
+
+def test_disable_edge_is_outside_the_power_window():
+    table = record()
+    time = table["time"]
+    edge = (time >= 8e-6 - 20e-9) & (time < 8e-6)
+    table["en"][edge] = SUPPLY * (8e-6 - time[edge]) / 20e-9
+    table["tia"][edge & (table["en"] < 0.99 * SUPPLY)] -= 5e-3
+    figures = settle.measure(table)
+    assert "unsettled_tia_power" not in figures
+    assert figures["settle_power_us"] == pytest.approx(expected(0.3e-6, start=1e-9), abs=0.02)
+
+
+def test_movement_before_the_disable_edge_still_counts():
+    table = record()
+    time = table["time"]
+    table["tia"][(time >= 7.9e-6) & (time < 8e-6)] -= 5e-3
+    figures = settle.measure(table)
+    assert figures["unsettled_tia_power"] == 1
