@@ -141,8 +141,8 @@ that the specification asks to be shown beside a row.
 
 .. include:: characteristics.rst
 
-Every row was met in ``signoff run signoff/estia.toml`` on commit 01152a4, whose verdict was SIGNOFF PASS,
-and the planted faults of that configuration were caught. The transistor eye of 79.5 mV at ff_cold compares
+Every row was met in ``signoff run signoff/estia.toml`` on commit b080623, whose verdict was SIGNOFF PASS,
+and the planted faults of that configuration were caught. The transistor eye of 79.6 mV at ff_cold compares
 with 82.1 mV from the model at the same corner (Model, below).
 
 Calibration
@@ -160,7 +160,7 @@ The trim DAC steers binary currents of a 0.5 uA unit into the converter's loads,
 unit either side of zero and the range is about +-50 mV at the output. Its step at every code, the offset
 before trim and the residual after the search are given by the model below.
 
-In the same run, the 48 calibration runs (12 mismatch samples at each corner) started from 0.60 to 12.3 mV
+In the same run, the 48 calibration runs (12 mismatch samples at each corner) started from 0.59 to 12.3 mV
 of offset and ended within 1.95 mV, with the final code at least 23 codes from either rail. The search took
 7.62 us from the release of rst_n in the testbench to done, and the offset moved by less than 0.1 mV after a
 step to 200 uA and back.
@@ -193,7 +193,7 @@ filters' noise, not that of the latch while it decides.
 
 .. include:: model_figures.rst
 
-The sensitivity at a bit error ratio of 1e-12 from noise and interference is 10.2 to 13.7 uA peak-to-peak,
+The sensitivity at a bit error ratio of 1e-12 from noise and interference is 10.2 to 13.6 uA peak-to-peak,
 within the 15 uA stretch goal. Taken with the worst calibration residual as a threshold offset it is 26 to
 31 uA. That residual is a bound from the comparator's offset limit, while the whole circuit on transistors
 calibrated to within 1.95 mV in every mismatch run.
@@ -205,9 +205,10 @@ The core (the regulated-cascode stage, the gain stage and their resistors) is dr
 with klayout.db from the sizes in ``cells/core.spice``. M1, the booster and the input sink are placed as
 common-centroid groups with dummies, and the poly resistors as matched strips. The drawn core is clean in
 Magic's and KLayout's DRC and matches its schematic in netgen, and every whole-circuit figure of the table
-above is simulated with its extracted capacitance (495 fF of wiring). Its bounding box is 8718 um2, from
-``signoff run signoff/core.toml`` on commit f6b6991, the last commit that changed the core's netlist or its
-drawing.
+above is simulated with its extracted capacitance (749 fF of wiring). Its bounding box is 13561 um2, from
+``signoff run signoff/core.toml`` on commit b080623. The two 2 pF capacitors of the filtered bias lines nbf
+and pbf are drawn in the core against its own vss and vdd, so a difference between the bias block's rails
+and the core's is filtered like the lines' own noise above 0.8 MHz (row bias_return).
 
 .. image:: core_layout.png
    :alt: layout of the drawn core
@@ -216,7 +217,7 @@ Plots
 -----
 
 Each plot is written by ``make plots`` (``doc/plots.py``) from the records of the sign-off run on commit
-01152a4 and, for the bit error ratio, from ``make ber_curve`` on the model's parameters at tt of that run.
+b080623 and, for the bit error ratio, from ``make ber_curve`` on the model's parameters at tt of that run.
 Each names its source in its footnote.
 
 .. figure:: transimpedance.png

@@ -225,9 +225,12 @@ specification, the plan and a description of these changes, ran nothing, and rep
    * - The bias-line capacitors now hold nbf and pbf against the rails of ``bias``, away from the devices
        they bias, so a difference between the two grounds reaches iin
      - moderate
-     - none yet
-     - no run covers it: the schematic's rails are ideal and the lines run outside the drawn core
-     - open, in ``signoff/pending`` as review_bias_filter_return
+     - both capacitors sit in the drawn core against its own rails, so the lines' 100 kohm filters a
+       difference between the grounds above 0.8 MHz
+     - ``ground_return``, which puts the bias block on rails of its own; row bias_return, at most 500 nA of
+       input-referred current for each mV at 10 MHz
+     - 4.1 to 5.5 uA per mV before the fix; 117 to 239 nA per mV after it (``signoff run`` on commit b080623),
+       met
    * - The cancellation loop crosses over above the plan's 300 kHz
      - minor
      - the link's eye is judged after one unjudged PRBS7 period

@@ -285,9 +285,9 @@ Open
 ----
 
 The model's sensitivity with the calibration residual as an offset is 26 to 31 uA
-    The stretch row takes the sensitivity from noise and inter-symbol interference, 10.2 to 13.7 uA
-    peak-to-peak at a bit error ratio of 1e-12 (``model`` in ``signoff run`` on commit 01152a4). Taken with
-    the worst calibration residual of about 7.6 mV as a threshold offset, the model gives 26.1 to 31.3 uA. That
+    The stretch row takes the sensitivity from noise and inter-symbol interference, 10.2 to 13.6 uA
+    peak-to-peak at a bit error ratio of 1e-12 (``model`` in ``signoff run`` on commit b080623). Taken with
+    the worst calibration residual of about 7.6 mV as a threshold offset, the model gives 26.0 to 31.2 uA. That
     residual takes the comparator's offset at three times its 2 mV sigma limit, so the figure is a bound and not
     a measured yield.
 

@@ -58,13 +58,13 @@ Figures at the corners
 ----------------------
 
 The model's figures at the four corners, from the command bench ``model`` of ``signoff run
-signoff/estia.toml`` on commit 01152a4, are tabled in the datasheet (Model). ``zt_error_db`` is held by the
+signoff/estia.toml`` on commit b080623, are tabled in the datasheet (Model). ``zt_error_db`` is held by the
 row ``model_agreement`` (at most 0.5 dB), and was at most 0.050 dB (ss_hot). ``sensitivity_uapp`` is the
 stretch row ``sensitivity`` (at most 15 uA).
 
-In the same run the transistor link testbench gave an eye of 79.5 mV at ff_cold, against 82.1 mV from the
+In the same run the transistor link testbench gave an eye of 79.6 mV at ff_cold, against 82.1 mV from the
 model. The total noise at ss_hot agrees with the 0.99 uA of the ``noise`` row there. The sensitivity
-from noise and interference is 10 to 14 uA, within the stretch row's 15 uA. The
+from noise and interference is 10.2 to 13.6 uA, within the stretch row's 15 uA. The
 worst calibration residual of about 7.6 mV, taken as an offset ahead of the decision, is worth about 8 uA more
 and would miss that row. It comes almost wholly from the comparator's offset at three times the 2 mV sigma
 limit, while the calibrated offset of the whole circuit on transistors stays within 1.95 mV over 48 mismatch
@@ -77,17 +77,17 @@ The make targets ``ber_curve``, ``linearity``, ``spectrum`` and ``calibration_sw
 ``signoff sim signoff/estia.toml model --corner tt --samples 0`` run, copied to
 ``build/records/parameters_tt.json``, and write ``build/records/NAME.csv`` with their figures in
 ``build/records/NAME.txt``. ``make`` runs that simulation itself when the file is missing or older than the
-model. Every figure below is from the model at tt with the parameters of the sign-off run on commit 01152a4,
-copied into that file, and each record was run on that commit. The linearity, the spectrum and the calibration
-sweep gave the same figures on commit cf0227d.
+model. Every figure below is from the model at tt with the parameters of the sign-off run on commit b080623,
+copied into that file, and each record was run on that commit. The linearity and the calibration sweep gave
+the same figures on commits cf0227d and 01152a4.
 
 Bit error ratio
 ~~~~~~~~~~~~~~~
 
 The ratio over the PRBS7 record of 2^15 bits at 50 uA average, from 4 to 60 uA peak-to-peak in 1 uA steps, with
-0.805 uA rms of noise, written to ``ber_curve.csv`` (header ``amplitude_uapp,ber``). The same curve with the
+0.804 uA rms of noise, written to ``ber_curve.csv`` (header ``amplitude_uapp,ber``). The same curve with the
 worst calibration residual of 7.63 mV as a threshold offset of the worse sign is written to
-``ber_curve_offset.csv``. Both were made by ``make ber_curve`` on commit 01152a4, from the parameters of the
+``ber_curve_offset.csv``. Both were made by ``make ber_curve`` on commit b080623, from the parameters of the
 model at tt in the sign-off run of that commit.
 
 .. list-table::
@@ -101,31 +101,31 @@ model at tt in the sign-off run of that commit.
      - 1.7e-7
      - 0.50
    * - 10
-     - 1.3e-10
+     - 1.2e-10
      - 0.50
    * - 11
-     - 2.1e-12
+     - 1.9e-12
      - 0.50
    * - 12
-     - 2.2e-14
+     - 2.1e-14
      - 0.49
    * - 15
-     - 2.9e-21
-     - 0.28
+     - 2.6e-21
+     - 0.27
    * - 20
-     - 4.6e-36
-     - 1.9e-3
+     - 3.9e-36
+     - 1.8e-3
    * - 25
-     - 5.1e-55
-     - 3.7e-9
+     - 3.9e-55
+     - 3.5e-9
    * - 27
-     - 9.1e-64
-     - 1.4e-12
+     - 6.6e-64
+     - 1.3e-12
    * - 30
-     - 3.8e-78
-     - 6.4e-19
+     - 2.5e-78
+     - 5.6e-19
 
-The search gives 11.16 uA at 1e-12 from noise and interference, and 27.08 uA with the residual offset. Below
+The search gives 11.15 uA at 1e-12 from noise and interference, and 27.06 uA with the residual offset. Below
 about 16 uA the residual offset alone shuts the eye for the worse sign, and that ratio stays near 0.5 down to
 4 uA.
 
@@ -178,12 +178,12 @@ two poles. The power density is a Welch estimate with a 1.23 MHz resolution.
      - 9.84 MHz
    * - Lines at 9.8 and 984 MHz
      - -107 and -119 dBV/Hz
-   * - Floor between the lines
-     - -155 to -161 dBV/Hz
+   * - Density midway between the lines, up to 1 GHz
+     - -157 to -155 dBV/Hz
    * - Power above 700 MHz
-     - 12.6%
+     - 12.5%
    * - Power above 1250 MHz
-     - 3.5%
+     - 3.4%
 
 Calibration sweep
 ~~~~~~~~~~~~~~~~~

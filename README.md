@@ -27,7 +27,7 @@ of a StrongARM comparator on the outputs.
 
 ## Results
 
-Figures of the whole circuit on transistors, from `signoff run signoff/estia.toml` on commit 01152a4, whose
+Figures of the whole circuit on transistors, from `signoff run signoff/estia.toml` on commit b080623, whose
 verdict was SIGNOFF PASS. The core is simulated from its drawn layout, extracted by Magic with capacitance
 only, and every other block from its schematic with the estimated wire loads of `wires_top` (the routing to
 the photodiode pad, the cancellation source, the converter and the OTA). Note that signoff prints "on the
@@ -39,52 +39,52 @@ ff_cold (1.98 V, -40 C), with 12 mismatch samples at each corner for the calibra
 
 | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Midband differential transimpedance | at least 54 dBohm | 58.1 dBohm | ff_cold | core extracted | met |
-| Bandwidth at -3 dB | at least 700 MHz (900 MHz stretch) | 1486 MHz | ss_hot, 200 uA | core extracted | met |
+| Midband differential transimpedance | at least 54 dBohm | 58.2 dBohm | ff_cold | core extracted | met |
+| Bandwidth at -3 dB | at least 700 MHz (900 MHz stretch) | 1467 MHz | ss_hot, 200 uA | core extracted | met |
 | Gain peaking | at most 1 dB | 0.20 dB | ss_hot | core extracted | met |
-| Input-referred noise, 1 MHz to 1 GHz | at most 1.5 uA | 0.985 uA | ss_hot, 200 uA | core extracted | met |
+| Input-referred noise, 1 MHz to 1 GHz | at most 1.5 uA | 0.984 uA | ss_hot, 200 uA | core extracted | met |
 | Output offset after calibration | at most 12 mV | 1.95 mV | ss_hot, sample 4 | core extracted | met |
-| Output offset before trim | printed | 0.60 to 12.3 mV | | core extracted | |
+| Output offset before trim | printed | 0.59 to 12.3 mV | | core extracted | |
 | Calibration time | at most 10 us | 7.62 us | | core extracted | met |
 | Bit errors, one settling and two judged PRBS7 periods | 0 | 0 | every corner | core extracted | met |
-| Vertical eye, 100 uA peak-to-peak at 50 uA | at least 30 mV | 79.5 mV | ff_cold | core extracted | met |
+| Vertical eye, 100 uA peak-to-peak at 50 uA | at least 30 mV | 79.6 mV | ff_cold | core extracted | met |
 | The same eye from the model | printed | 82.1 mV | ff_cold | model | |
 | Supply power | at most 12 mW at tt | 8.94 mW | tt | core extracted | met |
-| Phase margin, booster loop | at least 45 deg | 98.2 deg | ff_cold | core extracted | met |
-| Phase margin, gain stage | at least 45 deg | 78.8 deg | tt | core extracted | met |
+| Phase margin, booster loop | at least 45 deg | 98.3 deg | ff_cold | core extracted | met |
+| Phase margin, gain stage | at least 45 deg | 79.1 deg | tt | core extracted | met |
 | Phase margin, replica's booster loop and gain stage | at least 45 deg | 100.5 and 79.4 deg | ff_cold, tt | core extracted | met |
-| Phase margin, cancellation loop | at least 60 deg | 77.3 deg | ff_cold, 200 uA | core extracted | met |
-| Start-up settling | at most 5 us | 3.78 us | ss_hot, dark | core extracted | met |
-| Cancellation loop's own start-up | at most 5 us | 3.76 us | ss_hot, dark | core extracted | met |
+| Phase margin, cancellation loop | at least 60 deg | 77.4 deg | ff_cold, 200 uA | core extracted | met |
+| Start-up settling | at most 5 us | 4.00 us | ss_hot, dark | core extracted | met |
+| Cancellation loop's own start-up | at most 5 us | 3.96 us | ss_hot, dark | core extracted | met |
 | Offset at 200 uA after a 2 ns step | at most 12 mV | 1.87 mV | ss_hot, sample 4 | core extracted | met |
 | Offset in the dark after the step back | at most 12 mV | 1.95 mV | ss_hot, sample 4 | core extracted | met |
-| Dark cancellation current | at least 10 uA | 17.4 uA | ff_cold, sample 8 | core extracted | met |
-| Its spread, sigma of 12 samples | printed | 6.9 to 8.9 uA | ff_cold highest | core extracted | |
+| Dark cancellation current | at least 10 uA | 16.8 uA | ff_cold, sample 8 | core extracted | met |
+| Its spread, sigma of 12 samples | printed | 6.3 to 8.8 uA | ff_cold highest | core extracted | |
 | M1 drain-source voltage | at least 0.2 V | 0.280 V | ss_cold | core extracted | met |
 | Booster load headroom | at least 0.3 V | 0.381 V | ss_cold | core extracted | met |
 | Input node above the input sink | at least 0.3 V | 0.361 V | ss_hot | core extracted | met |
 | Gain stage output tia | at least 0.95 V at ss_cold | 1.10 V | ss_cold | core extracted | met |
 | Output common mode | at least 1.0 V | 1.030 V | ss_hot, 200 uA | core extracted | met |
-| Core alone, bandwidth | at least 700 MHz | 1677 MHz | ss_hot | core extracted | met |
+| Core alone, bandwidth | at least 700 MHz | 1651 MHz | ss_hot | core extracted | met |
+| Ground return, bias block to core, at 10 MHz | at most 500 nA/mV | 239 nA/mV | ff_cold | core extracted | met |
 | Cancellation OTA gain | at least 54 dB | 71.2 dB | ss_hot | schematic | met |
 | Cancellation OTA slew, rising and falling | at least 2 V/us | 3.04 and 2.87 V/us | ss_cold | schematic | met |
 | Comparator offset, sigma | at most 2 mV at tt | 1.01 mV | tt | schematic | met |
 | Model against transistors, midband transimpedance | at most 0.5 dB | 0.050 dB | ss_hot | model | met |
-| Sensitivity at 1e-12, noise and interference (stretch) | at most 15 uA | 13.7 uA | ss_hot | model | met |
-| The same with the worst calibration residual as an offset | printed | 31.3 uA | ss_hot | model | |
+| Sensitivity at 1e-12, noise and interference (stretch) | at most 15 uA | 13.6 uA | ss_hot | model | met |
+| The same with the worst calibration residual as an offset | printed | 31.2 uA | ss_hot | model | |
 | Logic testbench failures | 0 | 0 | | RTL, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
 | Violations after the OpenROAD flow | 0 | 0 | | routed layout | met |
 | Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 29.98 and 0.178 ns | slow, fast | routed layout | met |
 | Planted faults: OTA inputs exchanged, Rf at half length, search inverted | caught | by loop_startup, transimpedance and logic_bench | | | met |
-| Core bandwidth in `core.toml` | at least 700 MHz | 1677 MHz | ss_hot, 200 uA | core extracted | met |
-| Core DRC (Magic and KLayout) and LVS | clean, match | no violation; 17 devices and 7 ports match | | layout | met |
-| Core area | printed | 8718 um2 | | layout | |
+| Core bandwidth in `core.toml` | at least 700 MHz | 1651 MHz | ss_hot, 200 uA | core extracted | met |
+| Core DRC (Magic and KLayout) and LVS | clean, match | no violation; 19 devices and 7 ports match | | layout | met |
+| Core area | printed | 13561 um2 | | layout | |
 | Planted fault, Rf contact missing | fails LVS | caught by LVS | | layout | met |
 
-The four rows of the drawn core alone are from `signoff run signoff/core.toml` on commit f6b6991, which
-gave SIGNOFF PASS with 495 fF of extracted wiring capacitance. The core's netlist and drawing have not changed
-since.
+The four rows of the drawn core alone are from `signoff run signoff/core.toml` on commit b080623, which
+gave SIGNOFF PASS with 749 fF of extracted wiring capacitance.
 
 Every open case of the design reviews is listed with its reason in `signoff/pending`. The design review is in
 `doc/design_review.rst`, the design failures met so far are in `doc/failures.rst`, and the crossings of the
