@@ -42,7 +42,7 @@ ff_cold (1.98 V, -40 C), with 12 mismatch samples at each corner for the calibra
 | Midband differential transimpedance | at least 54 dBohm | 58.2 dBohm | ff_cold | core extracted | met |
 | Bandwidth at -3 dB | at least 700 MHz (900 MHz stretch) | 1467 MHz | ss_hot, 200 uA | core extracted | met |
 | Gain peaking | at most 1 dB | 0.20 dB | ss_hot | core extracted | met |
-| Input-referred noise, 1 MHz to 1 GHz | at most 1.5 uA | 0.984 uA | ss_hot, 200 uA | core extracted | met |
+| Input-referred noise, 1 MHz to 1 GHz | at most 1.5 uA | 0.985 uA | ss_hot, 200 uA | core extracted | met |
 | Output offset after calibration | at most 12 mV | 1.95 mV | ss_hot, sample 4 | core extracted | met |
 | Output offset before trim | printed | 0.59 to 12.3 mV | | core extracted | |
 | Calibration time | at most 10 us | 7.62 us | | core extracted | met |
