@@ -103,8 +103,8 @@ with the packages of `requirements.txt`, a Python with the klayout module (`$PYT
 The test command is `make test`: pytest on the measurement code, the model and the datasheet's scripts, then
 `signoff run` on each configuration in `signoff/`. `.ci/run` installs what the project uses, builds the search
 logic's Verilator library (`make cosim`), draws the core (`make layout`) and runs `make test`. A whole
-`.ci/run` on a clean clone of commit 83d7bd3 took 20 minutes on 8 cores, most of it in the sign-off run of
-`estia.toml`.
+`.ci/run` with an empty HOME on a clean clone of commit a5f92c8 took 24 minutes on 8 cores, most of it in the
+sign-off run of `estia.toml`, and both configurations gave SIGNOFF PASS.
 
 The sign-off run of `estia.toml` includes three command testbenches besides the decks. `model` simulates the
 blocks at each corner and fits the model, `logic` runs the search logic's self-checking testbench and its reset
