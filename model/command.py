@@ -47,36 +47,32 @@ def require(figures, names, where):
     return values
 
 
-def read_response(path):
-    """Frequency and one complex vector from a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, columns):
+    """The finite table of a wrdata file written with wr_singlescale and wr_vecnames, at least ten rows."""
     path = Path(path)
     if not path.is_file():
-        raise RecordError(f"no response at {path}")
+        raise RecordError(f"no record at {path}")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     try:
         table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError:
         raise RecordError(f"{path}: not a table of numbers") from None
-    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != 3:
-        raise RecordError(f"{path}: expected frequency, real and imaginary columns on ten rows or more")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise RecordError(f"{path}: non-finite values or frequencies that do not rise")
+    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != columns or not np.all(np.isfinite(table)):
+        raise RecordError(f"{path}: expected {columns} finite columns on ten rows or more")
+    return table
+
+
+def read_response(path):
+    """Frequency and one complex vector, whose real and imaginary parts share a column name."""
+    table = read_wrdata(path, 3)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise RecordError(f"{path}: frequencies that do not rise")
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
 def read_sweep(path, count):
     """The sweep and count real columns of a dc wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"no sweep at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise RecordError(f"{path}: not a table of numbers") from None
-    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != count + 1 or not np.all(np.isfinite(table)):
-        raise RecordError(f"{path}: expected {count + 1} finite columns on ten rows or more")
-    return table.T
+    return read_wrdata(path, count + 1).T
 
 
 class Simulator:
