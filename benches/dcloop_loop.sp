@@ -26,7 +26,7 @@ xwtop iin tia vref 0 0 0 0 0 0 nb pb 0 wires_top
 * the loop gain; the ota output and the pfet gate are one node inside the cell
 vinject sense tia dc 0 ac 1
 vcancel iin iin_loop 0
-xloop sense vref iin_loop nb pb en vdd_loop 0 dcloop
+xloop sense vref iin_loop 0 nb pb en vdd_loop 0 dcloop
 
 .control
 op

@@ -23,13 +23,13 @@ rservo servoerr servo 1meg
 cservo servo 0 1
 eoffset tiadc vref servo 0 1
 vac tia tiadc dc 0 ac 1
-xgain tia vref iin nb pb en vdd 0 dcloop
+xgain tia vref iin 0 nb pb en vdd 0 dcloop
 
 * output range: the same ota open loop, its inverting input swept
 vref2 vref2 0 {vcm}
 viin2 iin2 0 {vsrc}
 vdiff tia2 vref2 dc 0 pwl(0 0.5 2u 0.5 2.01u -0.5 4u -0.5 4.01u 0.5)
-xrange tia2 vref2 iin2 nb pb en vdd 0 dcloop
+xrange tia2 vref2 iin2 0 nb pb en vdd 0 dcloop
 
 .control
 op

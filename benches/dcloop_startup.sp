@@ -20,7 +20,7 @@ rpd pd iin 20
 xcore iin tia nbf pbf en vdd 0 core
 xreplica vref nb pb en vdd 0 replica
 xwtop iin tia vref 0 0 0 0 0 0 nb pb 0 wires_top
-xloop tia vref iin nb pb en vdd 0 dcloop
+xloop tia vref iin 0 nb pb en vdd 0 dcloop
 
 .control
 save v(tia) v(vref) v(xloop.out)

@@ -25,7 +25,7 @@ rpd pd iin 20
 
 xcore iin tia nbf pbf en vdd 0 core
 xreplica vref nb pb en vdd 0 replica
-xdcloop tia vref iin nb pb en vdd 0 dcloop
+xdcloop tia vref iin 0 nb pb en vdd 0 dcloop
 
 vcode high 0 {vdd}
 xtrimdac 0 0 0 0 0 high trimp trimn nb vdd 0 trimdac

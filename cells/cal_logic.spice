@@ -1,17 +1,17 @@
 * offset calibration logic: rtl/cal_sar.sv compiled by verilator, run through d_cosim
 * the shared library is built by `make cosim`; vlnggen maps each vector msb first onto the listed nodes
 
-.subckt cal_logic clk rst_n en q trim0 trim1 trim2 trim3 trim4 trim5 done strobe vdd vss
+.subckt cal_logic clk rst_n en q step trim0 trim1 trim2 trim3 trim4 trim5 done strobe acquire vdd vss
 
 * input bridges at mid supply
-asense [q en rst_n clk] [dq den drst dclk] cal_sense
+asense [step q en rst_n clk] [dstep dq den drst dclk] cal_sense
 .model cal_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.2n fall_delay=0.2n)
 
-asearch [dq den drst dclk] [dstrobe ddone dt5 dt4 dt3 dt2 dt1 dt0] cal_sar
+asearch [dstep dq den drst dclk] [dacquire dstrobe ddone dt5 dt4 dt3 dt2 dt1 dt0] cal_sar
 .model cal_sar d_cosim simulation="$ROOT/build/cosim/cal_sar.so"
 
 * output bridges with 0.2 ns edges
-adrive [dt0 dt1 dt2 dt3 dt4 dt5 ddone dstrobe] [bt0 bt1 bt2 bt3 bt4 bt5 bdone bstrobe] cal_drive
+adrive [dt0 dt1 dt2 dt3 dt4 dt5 ddone dstrobe dacquire] [bt0 bt1 bt2 bt3 bt4 bt5 bdone bstrobe bacquire] cal_drive
 .model cal_drive dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 
 * output buffers on the supply, so every pin is driven by kit devices
@@ -23,6 +23,7 @@ xbuf4 bt4 trim4 vdd vss cal_buffer
 xbuf5 bt5 trim5 vdd vss cal_buffer
 xbufdone bdone done vdd vss cal_buffer
 xbufstrobe bstrobe strobe vdd vss cal_buffer
+xbufacquire bacquire acquire vdd vss cal_buffer
 
 .ends cal_logic
 

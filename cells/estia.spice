@@ -23,12 +23,12 @@ xbuffer s2dp s2dn outp outn nb vdd vss buffer
 
 * dc cancellation
 xreplica vref nb pb en vdd vss replica
-xdcloop tia vref iin nb pb en vdd vss dcloop
+xdcloop tia vref iin acquire nb pb en vdd vss dcloop
 
 * offset calibration
 xtrimdac trim0 trim1 trim2 trim3 trim4 trim5 trimp trimn nb vdd vss trimdac
 xcomparator outp outn strobe q vdd vss comparator
-xlogic clk rst_n en q trim0 trim1 trim2 trim3 trim4 trim5 done strobe vdd vss cal_logic
+xlogic clk rst_n en q vss trim0 trim1 trim2 trim3 trim4 trim5 done strobe acquire vdd vss cal_logic
 
 xwires iin tia vref s2dp s2dn trimp trimn outp outn nb pb vss wires_top
 .ends estia

@@ -1,14 +1,18 @@
 module cal_sar #(
     parameter int SettleCycles = 128,
-    parameter int DwellCycles = 8
+    parameter int DwellCycles = 8,
+    parameter int LeadCycles = 4,
+    parameter int WindowCycles = 12
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
     input  logic       q,
+    input  logic       step,
     output logic [5:0] trim,
     output logic       done,
-    output logic       strobe
+    output logic       strobe,
+    output logic       acquire
 );
 
   typedef enum logic [2:0] {
@@ -26,6 +30,9 @@ module cal_sar #(
   logic [2:0] position;
   logic [1:0] release_sync;
   logic arm, run;
+  logic [2:0] step_sync;
+  logic [3:0] window;
+  logic rise;
 
   // reset and en both force the search back to its start
   assign arm = rst_n & en;
@@ -79,6 +86,24 @@ module cal_sar #(
 
         default: state <= Hold;
       endcase
+    end
+
+  // acquisition: the start-up wait up to LeadCycles before its end, then one timed window of WindowCycles
+  // for each rising edge of the step detector after done; a window always closes on time, whatever step does
+  assign rise = done && step_sync[1] && !step_sync[2];
+
+  always_ff @(posedge clk or negedge run)
+    if (!run) begin
+      step_sync <= '0;
+      window <= '0;
+      acquire <= 1'b0;
+    end else begin
+      step_sync <= {step_sync[1:0], step};
+      if (window != '0) window <= window - 1'b1;
+      else if (rise) window <= 4'(WindowCycles);
+
+      if (state == Settle) acquire <= count < 8'(SettleCycles - LeadCycles - 1);
+      else acquire <= window > 4'd1 || (window == '0 && rise);
     end
 
 endmodule
