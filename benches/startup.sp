@@ -1,7 +1,7 @@
-startup testbench: settling after the supply ramp and after en is low for 1 us
+startup testbench: settling after the supply ramp and after en is low for 1 us, with the logic released so it drives acquire
 .include ../cells/estia.spice
 .include frame.spice
-.param iavg=50u t_release=1 t_disable=8u t_enable=9u
+.param iavg=50u t_release=1.1u t_disable=8u t_enable=9u
 ipd pd 0 dc {iavg}
 
 .control

@@ -34,16 +34,24 @@ class Loop:
     cell: str
     nets: tuple
     path: str = ""
+    # a loop in another state of its cell shares the cut of its base loop and lifts the mode pin to the supply
+    base: str = ""
+    mode: str = ""
+
+    @property
+    def cut(self):
+        return self.base or self.name
 
 
 # where each loop is cut, by drain, gate and source: the common-gate device, the gain stage's device, the same
-# two in the replica, and the ota's input device on tia
+# two in the replica, and the ota's input device on tia, in tracking and with acquire lifted to the supply
 LOOPS = {
     "rgc": Loop("rgc", "core", ("x1", "gate", "iin")),
     "gain": Loop("gain", "core", ("tia", "x1", "vss")),
     "replica_rgc": Loop("replica_rgc", "replica", ("x1", "gate", "iin")),
     "replica_gain": Loop("replica_gain", "replica", ("tia", "x1", "vss")),
     "cancel": Loop("cancel", "dcloop", ("foldr", "tiagate", "tr")),
+    "cancel_fast": Loop("cancel_fast", "dcloop", ("foldr", "tiagate", "tr"), base="cancel", mode="acquire"),
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -79,23 +87,35 @@ def margin(frequency, gain):
 def build_deck(cells_text, header, folder, template, loops):
     probed, nets = cells_text, {}
     for loop in loops:
+        if loop.base:
+            if loop.base not in {other.name for other in loops}:
+                raise ValueError(f"loop {loop.name} needs its base loop {loop.base} in the same run")
+            continue
         probed, nets[loop.name] = netlist.insert_probe(probed, loop.cell, loop.nets, loop.name)
+    modes = sorted({(loop.cell, loop.mode) for loop in loops if loop.mode})
+    for cell, pin in modes:
+        probed = netlist.lift_pin(probed, cell, pin, f"mode_{pin}*vdd")
     (folder / "cells_probed.spice").write_text(probed)
     bench = netlist.expand(template, drop=netlist.subcircuit_names(cells_text), root=ROOT)
     body = [line for line in bench[1:] if line.strip().lower() != ".end"]
-    params = " ".join(f"vinj_{loop.name}=0 iinj_{loop.name}=0" for loop in loops)
+    params = " ".join([f"vinj_{loop.name}=0 iinj_{loop.name}=0" for loop in loops if not loop.base] +
+                      [f"mode_{pin}=0" for _, pin in modes])
     # the template's own defaults must not outlast the corner's parameters, so those come again last
     corner = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     if any("ac_input" in line for line in body):
         control.append("alterparam ac_input=0")
     for loop in loops:
-        cut = f"{loop.path}.{nets[loop.name]}_probe_{loop.name}"
+        cut = f"{loop.path}.{nets[loop.cut]}_probe_{loop.cut}"
         control += [f"* {loop.name} loop"]
+        if loop.mode:
+            control.append(f"alterparam mode_{loop.mode}=1")
         for kind in ("vinj", "iinj"):
-            control += [f"alterparam {kind}_{loop.name}=1", "reset", "ac dec 20 100 100g",
-                        f"wrdata {loop.name}_{kind}.txt v({cut}) i(v.{loop.path}.vprobe_{loop.name})",
-                        f"alterparam {kind}_{loop.name}=0"]
+            control += [f"alterparam {kind}_{loop.cut}=1", "reset", "ac dec 20 100 100g",
+                        f"wrdata {loop.name}_{kind}.txt v({cut}) i(v.{loop.path}.vprobe_{loop.cut})",
+                        f"alterparam {kind}_{loop.cut}=0"]
+        if loop.mode:
+            control.append(f"alterparam mode_{loop.mode}=0")
     control += [".endc"]
     return "\n".join([f"* loop gains at {os.environ.get('SIGNOFF_CORNER', 'a corner')}", f'.include "{header}"',
                       f'.include "{folder / "cells_probed.spice"}"', *body, *corner, f".param {params}", *control, ".end"]) + "\n"

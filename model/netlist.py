@@ -86,3 +86,24 @@ def insert_probe(text, cell, nets, suffix):
     if not found:
         raise ValueError(f"no MOS device in subcircuit {cell} with drain {drain}, gate {gate} and source {source}")
     return "\n".join(result) + "\n", gate
+
+
+def lift_pin(text, cell, pin, parameter):
+    """Put a source of value {parameter} in series with one port of a subcircuit, inside it, so that a deck can
+    move the level that the cell sees on that port with alterparam while its driver stays as it is."""
+    lines, lifted, result = logical_lines(text), False, []
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            if pin.lower() not in ports:
+                raise ValueError(f"subcircuit {cell} has no port {pin}")
+            words = [f"{word}_pin" if index > 1 and word.lower() == pin.lower() else word
+                     for index, word in enumerate(words)]
+            result += [" ".join(words), f"vlift_{pin} {pin} {pin}_pin dc {{{parameter}}}"]
+            lifted = True
+            continue
+        result.append(line)
+    if not lifted:
+        raise ValueError(f"no subcircuit {cell}")
+    return "\n".join(result) + "\n"

@@ -24,9 +24,38 @@ def prbs7(count, seed=0x7F):
     return np.array(bits, dtype=int)
 
 
+RUN_DIGITS = 72
+
+
+@dataclasses.dataclass(frozen=True)
+class Segment:
+    """Data bits sent from start_s at one average and swing. A run segment is judged against reference."""
+    name: str
+    start_s: float
+    bits: tuple
+    average_a: float
+    peak_to_peak_a: float
+    unit_interval_s: float
+    reference: str = ""
+
+    @property
+    def end_s(self):
+        return self.start_s + len(self.bits) * self.unit_interval_s
+
+    def current(self, bit):
+        return self.average_a + (bit - 0.5) * self.peak_to_peak_a
+
+
+def run_pattern():
+    """72 ones, a PRBS7 period, 72 zeros and another period. The period after the ones is rotated to begin
+    after its own seven ones, so that it opens with a zero and closes with ones, and each run is 72 long."""
+    period = tuple(int(bit) for bit in prbs7(127))
+    return (1,) * RUN_DIGITS + period[7:] + period[:7] + (0,) * RUN_DIGITS + period
+
+
 @dataclasses.dataclass(frozen=True)
 class LinkStimulus:
-    light_on_s: float = 9.3e-6        # after calibration ends near 9.12 us
+    light_on_s: float = 9.3e-6        # after calibration ends near 9.14 us
     data_start_s: float = 12.3e-6     # first judged bit, after 2.9 us of 50 uA and the settling period
     unit_interval_s: float = 0.8e-9   # 1.25 Gb/s
     periods: int = 2
@@ -36,6 +65,12 @@ class LinkStimulus:
     average_a: float = 50e-6
     peak_to_peak_a: float = 100e-6
     edge_s: float = 80e-12            # 0 to 100 % ramp of each transition
+    # after the judged periods: the runs at 50 uA, a step to 200 uA held without data, then the same at 200 uA
+    step_s: float = 12.85e-6
+    step_edge_s: float = 2e-9
+    step_average_a: float = 200e-6
+    hold_s: float = 1.2e-6
+    large_peak_to_peak_a: float = 400e-6
 
     @property
     def bits(self):
@@ -49,28 +84,64 @@ class LinkStimulus:
     def data_end_s(self):
         return self.data_start_s + len(self.bits) * self.unit_interval_s
 
+    @property
+    def hold_end_s(self):
+        return self.step_s + self.step_edge_s + self.hold_s
+
     def current(self, bit):
         return self.average_a + (bit - 0.5) * self.peak_to_peak_a
+
+    def segments(self):
+        """Every stretch of data in time order, the settling and judged periods first."""
+        unit, period = self.unit_interval_s, tuple(int(bit) for bit in prbs7(127))
+
+        def after(previous, name, bits, average, swing, reference=""):
+            return Segment(name, previous.end_s, bits, average, swing, unit, reference)
+
+        settling = Segment("settling", self.settling_start_s, tuple(int(bit) for bit in prbs7(127 * self.settling_periods)),
+                           self.average_a, self.peak_to_peak_a, unit)
+        judged = after(settling, "judged", tuple(int(bit) for bit in self.bits), self.average_a, self.peak_to_peak_a)
+        runs_low = after(judged, "runs_50", run_pattern(), self.average_a, self.peak_to_peak_a, "judged")
+        if runs_low.end_s + self.edge_s >= self.step_s:
+            raise ValueError("the light step must come after the runs at the first average")
+        settling_high = Segment("settling_200", self.hold_end_s, period, self.step_average_a, self.peak_to_peak_a, unit)
+        prbs_high = after(settling_high, "prbs_200", period, self.step_average_a, self.peak_to_peak_a)
+        runs_high = after(prbs_high, "runs_200", run_pattern(), self.step_average_a, self.peak_to_peak_a, "prbs_200")
+        large = after(runs_high, "large_400", period * 2, self.step_average_a, self.large_peak_to_peak_a)
+        return [settling, judged, runs_low, settling_high, prbs_high, runs_high, large]
+
+    @property
+    def end_s(self):
+        return self.segments()[-1].end_s
 
     def breakpoints(self):
         """(time, current) corners of the photocurrent, dark from time zero."""
         points = [(0.0, 0.0), (self.light_on_s, 0.0), (self.light_on_s + 1e-9, self.average_a)]
-        level, half = self.average_a, self.edge_s / 2
-        for index, bit in enumerate(prbs7(127 * (self.settling_periods + self.periods))):
-            start = self.settling_start_s + index * self.unit_interval_s
-            target = self.current(bit)
+        level = self.average_a
+
+        def move(centre, target, edge):
+            nonlocal level
             if target != level:
-                points += [(start - half, level), (start + half, target)]
+                points.extend([(centre - edge / 2, level), (centre + edge / 2, target)])
                 level = target
-        end = self.data_end_s
-        points += [(end - half, level), (end + half, self.average_a)]
+
+        segments = self.segments()
+        for index, segment in enumerate(segments):
+            for number, bit in enumerate(segment.bits):
+                move(segment.start_s + number * self.unit_interval_s, segment.current(bit), self.edge_s)
+            following = segments[index + 1].start_s if index + 1 < len(segments) else None
+            if following is None or following > segment.end_s + 1e-15:
+                move(segment.end_s, segment.average_a, self.edge_s)
+            if segment.name == "runs_50":
+                move(self.step_s + self.step_edge_s / 2, self.step_average_a, self.step_edge_s)
         return points
 
 
 def stimulus_text(stimulus=LinkStimulus()):
     lines = ["* generated by model/prbs.py from LinkStimulus; do not edit",
              f"* PRBS7 from {stimulus.settling_start_s * 1e6:.4f} us at {stimulus.unit_interval_s * 1e9:g} ns a bit, "
-             f"judged from {stimulus.data_start_s * 1e6:g} us",
+             f"judged from {stimulus.data_start_s * 1e6:g} us, a step to {stimulus.step_average_a * 1e6:g} uA at "
+             f"{stimulus.step_s * 1e6:g} us, data until {stimulus.end_s * 1e6:.4f} us",
              ".subckt link_photocurrent pd vss",
              "ipd pd vss pwl("]
     # ten significant digits resolve 0.01 ps at 12 us, so every 80 ps edge keeps its length

@@ -141,3 +141,19 @@ def test_core_and_replica_loops_cut_their_own_cell(name, cell, untouched):
 
     assert section(probed, untouched) == section(text, untouched)
     assert f"vprobe_{name}" in section(probed, cell)
+
+
+def test_lifted_pin_goes_through_a_series_source_inside_its_cell():
+    text = ".subckt loop a acquire b\nm1 x acquire b b nfet_01v8\n.ends loop\n.subckt other acquire\n.ends other\n"
+    lifted = netlist.lift_pin(text, "loop", "acquire", "mode_acquire*vdd")
+    lines = lifted.splitlines()
+    assert lines[0] == ".subckt loop a acquire_pin b"
+    assert lines[1] == "vlift_acquire acquire acquire_pin dc {mode_acquire*vdd}"
+    assert "m1 x acquire b b nfet_01v8" in lines
+    assert ".subckt other acquire" in lines
+
+
+@pytest.mark.parametrize("cell, pin", [("absent", "acquire"), ("loop", "absent")])
+def test_lifting_a_missing_cell_or_pin_fails(cell, pin):
+    with pytest.raises(ValueError):
+        netlist.lift_pin(".subckt loop a acquire b\n.ends loop\n", cell, pin, "mode")

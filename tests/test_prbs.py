@@ -1,4 +1,5 @@
 import numpy as np
+import pytest
 
 from model import prbs
 
@@ -18,7 +19,7 @@ def test_photocurrent_levels_and_edges():
     stimulus = prbs.LinkStimulus()
     points = stimulus.breakpoints()
     currents = {round(current * 1e6, 6) for _, current in points}
-    assert currents == {0.0, 50.0, 100.0}
+    assert currents == {0.0, 50.0, 100.0, 150.0, 200.0, 250.0, 400.0}
     times = [time for time, _ in points]
     assert all(later >= earlier for earlier, later in zip(times, times[1:]))
 
@@ -61,3 +62,25 @@ def test_settling_period_comes_before_the_judged_data():
     levels = [np.interp(centres, *zip(*stimulus.breakpoints())) for stimulus in (settled, bare)]
     assert np.array_equal(levels[0], levels[1])
     assert np.array_equal(levels[0], [settled.current(bit) for bit in settled.bits])
+
+
+def test_segments_follow_each_other_and_carry_their_runs():
+    stimulus = prbs.LinkStimulus()
+    segments = {segment.name: segment for segment in stimulus.segments()}
+    assert segments["judged"].start_s == stimulus.data_start_s
+    assert segments["runs_50"].start_s == pytest.approx(stimulus.data_end_s, abs=1e-15)
+    assert segments["settling_200"].start_s == pytest.approx(stimulus.step_s + 2e-9 + 1.2e-6, abs=1e-15)
+    for name in ("runs_50", "runs_200"):
+        bits = "".join(map(str, segments[name].bits))
+        assert bits.startswith("1" * 72) and "1" * 73 not in bits
+        assert "0" * 72 in bits and "0" * 73 not in bits
+    assert segments["large_400"].peak_to_peak_a == 400e-6
+    assert {segments[name].average_a for name in ("prbs_200", "runs_200", "large_400")} == {200e-6}
+
+
+def test_step_is_a_2_ns_ramp_to_200_ua_held_without_data():
+    stimulus = prbs.LinkStimulus()
+    times, currents = map(np.array, zip(*stimulus.breakpoints()))
+    inside = (times > stimulus.step_s - 1e-12) & (times < stimulus.hold_end_s - stimulus.edge_s)
+    assert list(currents[inside]) == [50e-6, 200e-6]
+    assert np.diff(times[inside])[0] == pytest.approx(2e-9, rel=1e-6)
