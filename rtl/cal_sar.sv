@@ -24,6 +24,7 @@ module cal_sar #(
   } state_t;
 
   localparam logic [5:0] MidCode = 6'd32;
+  localparam int WindowBits = $clog2(WindowCycles + 1);
 
   state_t state;
   logic [7:0] count;
@@ -31,7 +32,7 @@ module cal_sar #(
   logic [1:0] release_sync;
   logic arm, run;
   logic [2:0] step_sync;
-  logic [3:0] window;
+  logic [WindowBits-1:0] window;
   logic rise;
 
   // reset and en both force the search back to its start
@@ -88,10 +89,14 @@ module cal_sar #(
       endcase
     end
 
-  // acquisition: the start-up wait up to LeadCycles before its end, then one timed window of WindowCycles
-  // for each rising edge of the step detector after done; a window always closes on time, whatever step does
+  // acquisition window
   assign rise = done && step_sync[1] && !step_sync[2];
 
+  // count trails the edge number by three, so acquire falls on edge SettleCycles - LeadCycles + 1,
+  // LeadCycles + 1 edges before the first trial code is set
+  localparam logic [7:0] WaitLast = 8'(SettleCycles - LeadCycles - 2);
+
+  // a window closes on time whatever step does, and an edge inside it opens nothing
   always_ff @(posedge clk or negedge run)
     if (!run) begin
       step_sync <= '0;
@@ -100,10 +105,10 @@ module cal_sar #(
     end else begin
       step_sync <= {step_sync[1:0], step};
       if (window != '0) window <= window - 1'b1;
-      else if (rise) window <= 4'(WindowCycles);
+      else if (rise) window <= WindowBits'(WindowCycles);
 
-      if (state == Settle) acquire <= count < 8'(SettleCycles - LeadCycles - 1);
-      else acquire <= window > 4'd1 || (window == '0 && rise);
+      if (state == Settle) acquire <= count < WaitLast;
+      else acquire <= window > 1 || (window == '0 && rise);
     end
 
 endmodule

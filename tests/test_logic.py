@@ -41,3 +41,17 @@ def test_bench_that_stops_early_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setitem(logic.BENCHES, "failures", fatal)
     assert logic.main(["--work", str(tmp_path)]) == 1
     assert "failures" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("original, changed", [
+    ("count < WaitLast", "count <= WaitLast"),
+    ("window <= WindowBits'(WindowCycles)", "window <= WindowBits'(WindowCycles - 1)"),
+    ("assign rise = done && ", "assign rise = "),
+])
+def test_bench_catches_acquire_faults(tmp_path, monkeypatch, original, changed):
+    text = logic.RTL.read_text()
+    assert text.count(original) == 1
+    changed_rtl = tmp_path / "cal_sar.sv"
+    changed_rtl.write_text(text.replace(original, changed))
+    monkeypatch.setattr(logic, "RTL", changed_rtl)
+    assert logic.simulate("failures", logic.BENCHES["failures"], tmp_path) > 0

@@ -8,39 +8,43 @@ module cal_sar_reset_tb;
   logic rst_n;
   logic en;
   logic q;
+  logic step;
   logic [5:0] trim;
   logic done;
   logic strobe;
+  logic acquire;
 
   int seed = Seed;
-  logic [7:0] unknown = '0;
+  logic [8:0] unknown = '0;
 
   cal_sar dut (
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
       .q(q),
+      .step(step),
       .trim(trim),
       .done(done),
-      .strobe(strobe)
+      .strobe(strobe),
+      .acquire(acquire)
   );
 
   // every output bit that is x or z now joins the count
   task automatic sample(input string when);
-    logic [7:0] outputs;
-    logic [7:0] now;
-    outputs = {strobe, done, trim};
-    for (int bit_index = 0; bit_index < 8; bit_index++)
+    logic [8:0] outputs;
+    logic [8:0] now;
+    outputs = {acquire, strobe, done, trim};
+    for (int bit_index = 0; bit_index < 9; bit_index++)
       now[bit_index] = outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1;
-    if (now & ~unknown) $display("UNKNOWN %s: strobe, done, trim %b", when, outputs);
+    if (now & ~unknown) $display("UNKNOWN %s: acquire, strobe, done, trim %b", when, outputs);
     unknown |= now;
   endtask
 
-  task automatic clock_cycles(input int cycles, input bit random_q, input string when);
+  task automatic clock_cycles(input int cycles, input bit random_inputs, input string when);
     repeat (cycles) begin
       #20 clk = 1'b1;
       #1 sample(when);
-      if (random_q) q = $random(seed);
+      if (random_inputs) {q, step} = $random(seed);
       #19 clk = 1'b0;
       #1 sample(when);
     end
@@ -48,7 +52,7 @@ module cal_sar_reset_tb;
 
   task automatic scramble(input int steps);
     repeat (steps) begin
-      #7 {clk, rst_n, en, q} = $random(seed);
+      #7 {clk, rst_n, en, q, step} = $random(seed);
     end
   endtask
 
@@ -70,13 +74,13 @@ module cal_sar_reset_tb;
     hold_reset("inputs unknown");
     release_and_search("inputs unknown");
 
-    // inputs and clock at seeded random values, en and q left unknown under reset
+    // inputs and clock at seeded random values, en, q and step left unknown under reset
     scramble(40);
-    {en, q} = 2'bxx;
+    {en, q, step} = 3'bxxx;
     hold_reset("inputs random");
     release_and_search("inputs random");
 
-    // en random under reset, q random
+    // en random under reset, q and step random
     scramble(40);
     en = $random(seed);
     hold_reset("en random");

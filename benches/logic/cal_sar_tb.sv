@@ -5,17 +5,25 @@ module cal_sar_tb;
   localparam int SearchCycles = 191;
   localparam int HoldCycles = 40;
   localparam real LsbMv = 1.6;
+  localparam int AcquireRise = 3;
+  localparam int AcquireFall = 125;
+  localparam int WindowCycles = 12;
+  localparam int StepLatency = 3;
+  localparam int StepQuiet = 187;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b1;
   logic q = 1'b0;
+  logic step = 1'b0;
   logic [5:0] trim;
   logic done;
   logic strobe;
+  logic acquire;
 
   real offset_mv = 0.0;
   int strobes = 0;
+  int searches = 0;
   int failures = 0;
 
   real outside[4] = '{-100.0, -60.0, 60.0, 100.0};
@@ -26,9 +34,11 @@ module cal_sar_tb;
       .rst_n(rst_n),
       .en(en),
       .q(q),
+      .step(step),
       .trim(trim),
       .done(done),
-      .strobe(strobe)
+      .strobe(strobe),
+      .acquire(acquire)
   );
 
   always #20 clk = ~clk;
@@ -53,8 +63,9 @@ module cal_sar_tb;
   endfunction
 
   task automatic check_idle(input string name);
-    if (trim !== 6'd32 || done !== 1'b0 || strobe !== 1'b0)
-      fail($sformatf("%s: trim %0d, done %b, strobe %b while held, not 32, 0, 0", name, trim, done, strobe));
+    if (trim !== 6'd32 || done !== 1'b0 || strobe !== 1'b0 || acquire !== 1'b0)
+      fail($sformatf("%s: trim %0d, done %b, strobe %b, acquire %b while held, not 32, 0, 0, 0", name, trim,
+                     done, strobe, acquire));
   endtask
 
   // hold the logic by reset or by en for three cycles, then release it between clock edges
@@ -73,20 +84,98 @@ module cal_sar_tb;
     else rst_n = 1'b1;
   endtask
 
+  // count the acquire pulses over some cycles, and the edges from the start to the first rise and fall
+  task automatic watch_acquire(input int cycles, input int step_low_after, output int pulses, output int rose,
+                               output int fell);
+    logic last;
+    last = acquire;
+    pulses = 0;
+    rose = -1;
+    fell = -1;
+    for (int edge_index = 1; edge_index <= cycles; edge_index++) begin
+      @(posedge clk);
+      #1;
+      if (acquire === 1'b1 && last === 1'b0) begin
+        pulses++;
+        if (rose < 0) rose = edge_index;
+      end
+      if (acquire === 1'b0 && last === 1'b1 && fell < 0) fell = edge_index;
+      if (acquire !== 1'b0 && acquire !== 1'b1) pulses = 99;
+      last = acquire;
+      if (edge_index == step_low_after) step = 1'b0;
+    end
+  endtask
+
+  // raise step between edges, drop it after some cycles, and expect one window of WindowCycles
+  task automatic one_window(input int high_cycles, input string name);
+    int pulses, rose, fell;
+    @(negedge clk);
+    step = 1'b1;
+    watch_acquire(high_cycles + WindowCycles + 10, high_cycles, pulses, rose, fell);
+    if (pulses != 1 || rose != StepLatency || fell - rose != WindowCycles)
+      fail($sformatf("%s: %0d acquire pulses from edge %0d to %0d after a step of %0d cycles, not one from %0d to %0d",
+                     name, pulses, rose, fell, high_cycles, StepLatency, StepLatency + WindowCycles));
+  endtask
+
+  task automatic check_windows(input string name);
+    int pulses, rose, fell;
+
+    // a falling edge opens nothing
+    @(negedge clk);
+    step = 1'b0;
+    watch_acquire(20, 0, pulses, rose, fell);
+    if (pulses != 0 || acquire !== 1'b0) fail($sformatf("%s: acquire pulsed after step fell", name));
+
+    one_window(1, {name, ", one-cycle step"});
+    one_window(3, {name, ", new edge after the window"});
+    one_window(60, {name, ", step held high"});
+
+    // an edge inside the window neither stretches it nor opens another
+    @(negedge clk);
+    step = 1'b1;
+    repeat (6) @(negedge clk);
+    step = 1'b0;
+    repeat (2) @(negedge clk);
+    step = 1'b1;
+    watch_acquire(WindowCycles + 30, 0, pulses, rose, fell);
+    if (pulses != 0 || fell != WindowCycles - 8 + StepLatency)
+      fail($sformatf("%s: an edge inside the window gave %0d more pulses and a fall at %0d", name, pulses, fell));
+    step = 1'b0;
+    repeat (StepLatency) @(posedge clk);
+  endtask
+
   task automatic finish_search(input real offset, input string name);
-    int cycles;
+    int cycles, pulses, rose, fell;
+    logic held, last;
     logic [5:0] code;
 
+    // step toggles through the search and settles at either level a few cycles before done
+    searches++;
+    held = searches % 2;
     cycles = 0;
+    pulses = 0;
+    rose = -1;
+    fell = -1;
+    last = 1'b0;
     do begin
       @(posedge clk);
       #1 cycles++;
       // icarus's $isunknown reports a known concatenation as unknown, so a reduction xor stands in
-      if (^{trim, done, strobe} === 1'bx) fail($sformatf("%s: unknown output during the search", name));
+      if (^{trim, done, strobe, acquire} === 1'bx) fail($sformatf("%s: unknown output during the search", name));
+      if (acquire === 1'b1 && last === 1'b0) begin
+        pulses++;
+        if (rose < 0) rose = cycles;
+      end
+      if (acquire === 1'b0 && last === 1'b1 && fell < 0) fell = cycles;
+      last = acquire;
+      step = cycles < StepQuiet ? (cycles / 4) % 2 : held;
     end while (done !== 1'b1 && cycles < SearchCycles + 20);
 
     if (cycles != SearchCycles)
       fail($sformatf("%s: done rose %0d cycles after release, not %0d", name, cycles, SearchCycles));
+    if (pulses != 1 || rose != AcquireRise || fell != AcquireFall)
+      fail($sformatf("%s: %0d acquire pulses from edge %0d to %0d, not one from %0d to %0d", name, pulses, rose, fell,
+                     AcquireRise, AcquireFall));
     if (strobes != 6) fail($sformatf("%s: %0d strobes, not 6", name, strobes));
     if (^trim === 1'bx || trim > nearest_code(offset) + 1 || trim + 1 < nearest_code(offset))
       fail($sformatf("%s: code %0d, nearest %0d", name, trim, nearest_code(offset)));
@@ -96,12 +185,15 @@ module cal_sar_tb;
     repeat (HoldCycles) begin
       @(negedge clk);
       q = ~q;
-      if (done !== 1'b1 || trim !== code || strobe !== 1'b0) begin
-        fail($sformatf("%s: code %0d, done %b, strobe %b after done, not %0d, 1, 0", name, trim, done,
-                       strobe, code));
+      if (done !== 1'b1 || trim !== code || strobe !== 1'b0 || acquire !== 1'b0) begin
+        fail($sformatf("%s: code %0d, done %b, strobe %b, acquire %b after done, not %0d, 1, 0, 0", name, trim,
+                       done, strobe, acquire, code));
         break;
       end
     end
+
+    check_windows(name);
+    if (done !== 1'b1 || trim !== code) fail($sformatf("%s: code or done moved in the step windows", name));
   endtask
 
   task automatic search(input real offset, input bit by_enable, input string name);
@@ -136,6 +228,17 @@ module cal_sar_tb;
     foreach (breaks[index]) begin
       interrupt(breaks[index], 1'b0, 30.0, -25.0);
       interrupt(breaks[index], 1'b1, -25.0, 30.0);
+    end
+
+    // a restart while a window is open drops acquire at once
+    for (int by_enable = 0; by_enable < 2; by_enable++) begin
+      restart(1'b0, 10.0, "window open");
+      finish_search(10.0, "window open");
+      @(negedge clk);
+      step = 1'b1;
+      repeat (StepLatency + 3) @(posedge clk);
+      #1 if (acquire !== 1'b1) fail("window open: acquire low before the restart");
+      search(-10.0, by_enable, $sformatf("%s low in a window", by_enable ? "en" : "rst_n"));
     end
 
     $display("failures = %0d", failures);
