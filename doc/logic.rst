@@ -7,6 +7,11 @@ and releases it on a clock edge. The logic then waits for the bias and the cance
 decides the six trim bits from the most significant down by the comparator's latched decision q. A high q
 means the output still sits above zero, so the trial bit is cleared.
 
+The same logic drives acquire, which switches the cancellation loop to its fast acquisition corner. It is
+high through most of the start-up wait and low through the search, so the comparator decides on the loop at
+its tracking corner. After done, each rising edge of step, the output of the step detector, opens a timed
+window with acquire high.
+
 Ports
 -----
 
@@ -29,6 +34,9 @@ Ports
    * - q
      - in
      - comparator decision, high while the output sits above zero
+   * - step
+     - in
+     - step detector, a rising edge after done opens an acquisition window
    * - trim[5:0]
      - out
      - trim code, 32 in reset and while en is low
@@ -38,6 +46,9 @@ Ports
    * - strobe
      - out
      - comparator clock, one pulse a bit
+   * - acquire
+     - out
+     - fast corner of the cancellation loop, low in reset and while en is low
 
 Timing
 ------
@@ -93,6 +104,37 @@ cycle, and the bit is kept or cleared on the next edge.
 
 The code is held while done is high and changes again only after a new start by rst_n or en.
 
+Acquisition
+-----------
+
+acquire rises on edge 3, one edge after the synchroniser releases the logic. It falls on edge 125, five edges
+(LeadCycles plus one) before the first trial code is set and 14 before the first strobe, so the loop tracks
+at its slow corner for 0.56 us before the comparator is first clocked. It stays low through the search.
+
+After done, step is synchronised in two stages and its rising edge opens a window of WindowCycles (12 cycles,
+0.48 us). acquire rises on the third edge after step rises at the pin and falls 12 edges later, whatever step
+does in the meantime. A step held high opens one window only, because each window needs a new rising edge.
+An edge inside an open window neither stretches it nor opens another one after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Event
+     - acquire rises
+     - acquire falls
+   * - release of rst_n or en
+     - edge 3
+     - edge 125
+   * - rising edge of step at the pin after done, between edges n - 1 and n
+     - edge n + 2
+     - edge n + 14
+
+Step edges during the search open nothing. Because of the synchroniser, a step edge that reaches the pin
+after edge 189 is seen after done and opens a window as in the table. A low on rst_n or en clears acquire at
+once, also inside a window. In the present top level (``cells/estia.spice``) step is tied to vss, so acquire
+is high only during the start-up wait.
+
 Testbench
 ---------
 
@@ -123,16 +165,26 @@ adds one to ``failures``.
    * - every search, 40 cycles after done with q toggled each cycle
      - done stays high, trim does not change, strobe stays low
    * - every reset and every low en, each cycle while held
-     - trim 32, done and strobe low
+     - trim 32, done, strobe and acquire low
+   * - every search
+     - acquire rises on edge 3 and falls on edge 125, once, with step toggled every four cycles until edge 187
+   * - every search, after done
+     - acquire low while step holds its level, and after a falling edge of step
+   * - every search, step high for 1, 3 and 60 cycles after done
+     - one window of exactly 12 cycles that starts on the third edge after the step
+   * - every search, a second rising edge of step inside a window
+     - the window still closes on time and no window follows
    * - rst_n or en taken low 1, 2, 60, 129, 130, 135, 139, 140, 165, 189, 190, 191 and 200 edges into a
        search, with a new offset
      - the next search meets every check above
+   * - rst_n or en taken low while a window is open
+     - the next search meets every check above
 
 The reset test ``benches/logic/cal_sar_reset_tb.sv`` starts with every input unknown, clock included, and
-later drives the inputs to values from a fixed seed. Each time it then asserts reset with en and q unknown or
-random, samples the outputs at once and on both clock edges while reset is held, and follows the search after
-release with a random q. ``reset_unknowns`` is the number of output bits (trim, done and strobe) that were
-unknown or high impedance at any sample.
+later drives the inputs to values from a fixed seed. Each time it then asserts reset with en, q and step unknown
+or random, samples the outputs at once and on both clock edges while reset is held, and follows the search
+after release with random q and step, so windows also open after done. ``reset_unknowns`` is the number of
+output bits (trim, done, strobe and acquire) that were unknown or high impedance at any sample.
 
 The planted fault ``tests/faults/sar_inverted.patch`` makes the search keep the opposite of each decision and
 must fail the row logic_bench.
@@ -199,7 +251,7 @@ that step, because the router checks every net's connectivity when it finishes.
 Results
 -------
 
-From ``signoff sim signoff/estia.toml logic`` and ``signoff sim signoff/estia.toml flow`` on commit b1f267e.
+From ``signoff sim signoff/estia.toml logic`` and ``signoff sim signoff/estia.toml flow`` on commit da46ce3.
 Both benches have no corners, so no sample count applies.
 
 .. list-table::
@@ -224,16 +276,17 @@ Both benches have no corners, so no sample count applies.
      - met
    * - setup slack, worst of slow and fast
      - at least 0 ns
-     - 29.98 ns (slow)
+     - 29.93 ns (slow)
      - met
    * - hold slack, worst of slow and fast
      - at least 0 ns
-     - 0.178 ns (fast)
+     - 0.069 ns (fast)
      - met
    * - flow run time, 2 threads
      -
-     - 2 min 9 s (2 min 56 s in an earlier run)
+     - 3 min 6 s and 3 min 10 s in two runs
      -
 
 The worst hold path is the removal check of the state registers' reset, which is driven by the second
-synchroniser stage. The placed cells take 1559 um2, 38 % of the core.
+synchroniser stage. That stage now also resets the acquisition registers, and the added load took the hold
+slack from 0.178 ns (commit b1f267e) to 0.069 ns. The placed design takes 1974 um2, 38 % of the core.
