@@ -4,7 +4,7 @@ import dataclasses
 import math
 
 import numpy as np
-from scipy import optimize, special
+from scipy import optimize, signal, special
 
 from model.frontend import step_response
 from model.prbs import prbs7
@@ -16,6 +16,7 @@ SPAN_BITS = 24
 PHASES = 32
 NOISE_SEED = 1
 TARGET_BER = 1e-12
+RUN_BITS = 72
 
 
 @dataclasses.dataclass(frozen=True)
@@ -25,6 +26,7 @@ class Link:
     noise_a: float
     offset_v: float = 0.0
     unit_interval_s: float = UNIT_INTERVAL_S
+    highpass_hz: float = 0.0
 
 
 def tail(q):
@@ -40,16 +42,42 @@ def pulse_samples(link, phases=PHASES, span=SPAN_BITS):
     return link.transimpedance_ohm * (step(delays) - step(delays - unit))
 
 
+def wander(link, symbols, phases=PHASES):
+    """The cancellation loop's share of the output at each bit and phase, for a record that repeats.
+
+    The loop is a first-order high-pass, so its share is the input current through a first-order low-pass at
+    the corner, taken off the signal. Its tail spans thousands of bits, so it is run as a recursion on the
+    symbols and not folded into the pulse. Leaving the two poles out of it errs by about the corner over the
+    poles, under 1e-3.
+    """
+    symbols = np.asarray(symbols, float)
+    rate = 2 * np.pi * link.highpass_hz
+    decay = math.exp(-rate * link.unit_interval_s)
+
+    # state at the start of each bit, with the start chosen so that the record repeats
+    state = signal.lfilter([0.0, 1 - decay], [1.0, -decay], symbols)
+    last = decay * state[-1] + (1 - decay) * symbols[-1]
+    state = state + decay ** np.arange(len(symbols)) * last / (1 - decay ** len(symbols))
+
+    into_bit = np.exp(-rate * (np.arange(phases) + 0.5) / phases * link.unit_interval_s)[:, None]
+    return link.transimpedance_ohm * (into_bit * state[None, :] + (1 - into_bit) * symbols[None, :])
+
+
 def sampled(link, amplitude_a, bits, phases=PHASES, span=SPAN_BITS):
     """Output at each bit for each phase. The cancellation loop holds the average at zero, so each bit is
     plus or minus half the peak-to-peak current."""
     bits = np.asarray(bits, int)
     if len(bits) <= span:
         raise RecordError(f"a record needs more than {span} bits")
+    if not link.highpass_hz >= 0:
+        raise RecordError("the cancellation corner must be zero or positive")
     symbols = (bits - 0.5) * amplitude_a
     padded = np.concatenate([symbols[-span:], symbols])
     pulses = pulse_samples(link, phases, span)
-    return np.array([np.convolve(padded, row)[span:span + len(bits)] for row in pulses])
+    output = np.array([np.convolve(padded, row)[span:span + len(bits)] for row in pulses])
+    if link.highpass_hz > 0:
+        output = output - wander(link, symbols, phases)
+    return output
 
 
 def eye_opening(samples, bits):
@@ -80,6 +108,24 @@ def bit_error_ratio(samples, bits, sigma_v, offset_v=0.0):
 
 def record_bits(count=RECORD_BITS):
     return prbs7(count)
+
+
+def run_bits(count=RECORD_BITS, run=RUN_BITS):
+    """PRBS7 with one run of identical ones in its middle, between two whole periods."""
+    bits = prbs7(count)
+    half = count // 2 // 127 * 127
+    return np.concatenate([bits[:half], np.ones(run, int), bits[half:]])
+
+
+def droop(link, amplitude_a, count=RECORD_BITS, run=RUN_BITS):
+    """Loss of eye in percent over a run of identical digits, against the PRBS7 eye at the same average."""
+    plain = record_bits(count)
+    reference, _ = eye_opening(sampled(link, amplitude_a, plain), plain)
+    if reference <= 0:
+        raise RecordError("the PRBS7 eye is shut, so no droop can be taken against it")
+    runs = run_bits(count, run)
+    opening, _ = eye_opening(sampled(link, amplitude_a, runs), runs)
+    return 100 * (1 - opening / reference)
 
 
 def link_ber(link, amplitude_a, bits):

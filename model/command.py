@@ -1,5 +1,6 @@
 """The model's command bench: simulates the blocks at one corner, fits the model and prints its figures."""
 
+import dataclasses
 import json
 import math
 import os
@@ -22,6 +23,10 @@ EYE_AMPLITUDE_A = 100e-6
 # one run has no mismatch to draw the comparator's offset from, so its sigma is taken at the specification's limit
 COMPARATOR_OFFSET_SIGMA_V = 2e-3
 ERROR_SIGMAS = 3
+DECISION_LOW_HZ, DECISION_HIGH_HZ = 1e6, 10e9
+# ngspice and the model integrate the same points as power laws, so they agree far closer than this
+DECISION_AGREEMENT = 0.02
+LIGHT_A = (50e-6, 200e-6)
 
 
 def parse_figures(text):
@@ -103,13 +108,16 @@ def simulate(simulator):
     folder = simulator.folder
     results = {}
 
-    simulator.run("circuit", decks.circuit(ROOT))
+    figures = simulator.run("circuit", decks.circuit(ROOT))
     results["circuit"] = read_response(folder / "circuit_ac.txt")
     results["noise"] = noise.read_parts(folder / "noise_parts.txt")
+    results["decision_noise"] = tuple(read_wrdata(folder / "decision_noise.txt", 2).T)
+    (results["decision_onoise_v"],) = require(figures, ("decision_onoise_v",), "circuit")
 
     figures = simulator.run("core", decks.core(ROOT))
     tia, vref, hold = require(figures, ("tia_v", "vref_v", "hold_v"), "core")
     results["core"] = read_response(folder / "core_ac.txt")
+    results["loop"] = {light: read_response(folder / f"core_low_{light * 1e6:.0f}u.txt") for light in LIGHT_A}
 
     figures = simulator.run("converter", decks.converter(ROOT, tia, vref))
     s2dp, s2dn = require(figures, ("s2dp_v", "s2dn_v"), "converter")
@@ -145,6 +153,16 @@ def evaluate(results):
 
     total, devices = results["noise"]
     terms = frontend.noise_terms(total, devices, circuit_midband, noise.GROUPS)
+    decision_v = noise.integrated(*results["decision_noise"], DECISION_LOW_HZ, DECISION_HIGH_HZ)
+    if abs(decision_v / results["decision_onoise_v"] - 1) > DECISION_AGREEMENT:
+        raise RecordError(f"the decision noise integrates to {decision_v:.4g} V, but ngspice gave "
+                          f"{results['decision_onoise_v']:.4g} V")
+    decision_a = decision_v / circuit_midband
+
+    corners, corner_errors = {}, []
+    for light, (loop_frequency, loop_response) in results["loop"].items():
+        corners[light] = frontend.highpass_corner(loop_frequency, loop_response)
+        corner_errors.append(frontend.highpass_error(loop_frequency, loop_response, corners[light]))
 
     outputs = results["trim_outputs_v"]
     trim = frontend.trim_steps(outputs)
@@ -152,12 +170,15 @@ def evaluate(results):
     worst, worst_offset, _ = frontend.worst_residual(outputs, comparator_error)
     code, nominal = frontend.residual(outputs, outputs[frontend.MID_CODE])
 
-    link = ber.Link(midband, tuple(poles), terms["total"], abs(worst))
+    # the eye and the bit errors are at 50 uA, the average of the circuit's own testbenches
+    link = ber.Link(midband, tuple(poles), decision_a, abs(worst), highpass_hz=corners[LIGHT_A[0]])
     bits = ber.record_bits()
     eye, _ = ber.eye_opening(ber.sampled(link, EYE_AMPLITUDE_A, bits), bits)
     errors, noisy_eye = ber.noisy_record(link, EYE_AMPLITUDE_A, bits)
     eye_ber = ber.link_ber(link, EYE_AMPLITUDE_A, bits)
-    clean = ber.Link(midband, tuple(poles), terms["total"], 0.0)
+    clean = dataclasses.replace(link, offset_v=0.0)
+    droops = {light: ber.droop(dataclasses.replace(link, highpass_hz=corner), EYE_AMPLITUDE_A)
+              for light, corner in corners.items()}
     sensitivity = ber.sensitivity(lambda amplitude: ber.link_ber(clean, amplitude, bits))
     sensitivity_offset = ber.sensitivity(lambda amplitude: ber.link_ber(link, amplitude, bits))
 
@@ -176,6 +197,10 @@ def evaluate(results):
         "chain_bw_mhz": frontend.bandwidth(frequency, response) / 1e6,
         "circuit_bw_mhz": frontend.bandwidth(frequency, circuit) / 1e6,
         **{f"noise_{term}_ua": value * 1e6 for term, value in terms.items()},
+        "noise_decision_ua": decision_a * 1e6,
+        "loop_corner_50ua_khz": corners[50e-6] / 1e3,
+        "loop_corner_200ua_khz": corners[200e-6] / 1e3,
+        "loop_highpass_error_db": max(corner_errors),
         "offset_untrimmed_mv": abs(outputs[frontend.MID_CODE]) * 1e3,
         "trim_lsb_mv": abs(trim["lsb"]) * 1e3,
         "trim_step_min_mv": trim["step_min"] * 1e3,
@@ -194,6 +219,8 @@ def evaluate(results):
         "model_ber_100uapp": eye_ber,
         "sensitivity_uapp": sensitivity * 1e6,
         "sensitivity_offset_uapp": sensitivity_offset * 1e6,
+        "model_droop_pct": droops[200e-6],
+        "model_droop_50ua_pct": droops[50e-6],
     }
     sweep, tia_levels, output_levels = results["linearity"]
     parameters = {
@@ -202,6 +229,9 @@ def evaluate(results):
         "poles_hz": [[pole.real, pole.imag] for pole in poles],
         "noise_a": terms["total"],
         "noise_terms_a": terms,
+        "noise_decision_a": decision_a,
+        "highpass_hz": corners[50e-6],
+        "highpass_200ua_hz": corners[200e-6],
         "comparator_noise_v": results["comparator_noise_v"],
         "comparator_offset_sigma_v": COMPARATOR_OFFSET_SIGMA_V,
         "comparator_error_v": comparator_error,

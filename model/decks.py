@@ -1,6 +1,8 @@
 """Testbenches that the model's command writes and runs, one a block, at the corner of the run."""
 
 SWEEP = "ac dec 40 1meg 20g"
+LOW_SWEEP = "ac dec 40 1k 40meg"
+DECISION_BAND = "dec 20 1meg 10g"
 CODES = " ".join(str(code) for code in range(64))
 CONTROL = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
@@ -37,6 +39,12 @@ ipd pd 0 dc {{iavg}} ac 1
     "noise v(outp,outn) ipd dec 20 1meg 1g 1",
     "setplot noise2",
     "print all > noise_parts.txt",
+    "* .noise integrates only over its own sweep, so the decision's band gets a run of its own",
+    f"noise v(outp,outn) ipd {DECISION_BAND}",
+    "setplot noise3",
+    "wrdata decision_noise.txt onoise_spectrum",
+    "setplot noise4",
+    'echo "decision_onoise_v = $&onoise_total"',
 )}
 """
 
@@ -54,11 +62,20 @@ xcore iin tia nbf pbf en vdd 0 core
     SWEEP,
     "let zcore = v(tia) - v(vref)",
     "wrdata core_ac.txt zcore",
+    LOW_SWEEP,
+    "let zlow = v(tia) - v(vref)",
+    "wrdata core_low_50u.txt zlow",
     "* the cancellation source's control at 100 uA, where the dc transfer is centred",
     "alterparam iavg=100u",
     "reset",
     "op",
     'echo "hold_v = $&v(xdcloop.out)"',
+    "* the cancellation corner rises with light, so it is taken again at 200 uA",
+    "alterparam iavg=200u",
+    "reset",
+    LOW_SWEEP,
+    "let zlow = v(tia) - v(vref)",
+    "wrdata core_low_200u.txt zlow",
 )}
 """
 

@@ -115,6 +115,32 @@ def bandwidth(frequency, response, midband_hz=MIDBAND_HZ):
     raise RecordError("the response does not fall 3 dB within the sweep")
 
 
+def highpass_corner(frequency, response, midband_hz=MIDBAND_HZ):
+    """The cancellation loop's corner: the first fall through -3 dB below midband, interpolated in log frequency."""
+    frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
+    level = abs(at_frequency(frequency, response, midband_hz)) / math.sqrt(2)
+    magnitude = np.abs(response)
+    below = np.flatnonzero(frequency <= midband_hz)
+    for index in below[::-1][:-1]:
+        if magnitude[index] >= level > magnitude[index - 1]:
+            share = math.log(magnitude[index] / level) / math.log(magnitude[index] / magnitude[index - 1])
+            return math.exp(math.log(frequency[index]) - share * math.log(frequency[index] / frequency[index - 1]))
+    raise RecordError("the response does not fall 3 dB below midband within the sweep")
+
+
+def highpass_error(frequency, response, corner_hz, midband_hz=MIDBAND_HZ, span=4.0):
+    """Rms distance in dB of the magnitude from a first-order high-pass at the corner, within span of it."""
+    frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
+    midband = abs(at_frequency(frequency, response, midband_hz))
+    band = (frequency >= corner_hz / span) & (frequency <= corner_hz * span)
+    if np.sum(band) < 6:
+        raise RecordError("too few points about the high-pass corner")
+    ratio = frequency[band] / corner_hz
+    model = 20 * np.log10(ratio / np.sqrt(1 + ratio ** 2))
+    measured = 20 * np.log10(np.abs(response[band]) / midband)
+    return float(np.sqrt(np.mean((measured - model) ** 2)))
+
+
 def step_response(time, poles_hz):
     """Unit step through the two poles; zero before time zero."""
     time = np.asarray(time, float)

@@ -16,8 +16,8 @@ from model.records import RecordError
 SAMPLES_PER_BIT = 16
 SPECTRUM_BITS = 2 ** 16
 SEARCH_DRAWS = 200
-KEYS = ("transimpedance_ohm", "poles_hz", "noise_a", "residual_offset_v", "comparator_offset_sigma_v",
-        "comparator_noise_v", "trim_outputs_v", "dc_transfer")
+KEYS = ("transimpedance_ohm", "poles_hz", "noise_decision_a", "highpass_hz", "residual_offset_v",
+        "comparator_offset_sigma_v", "comparator_noise_v", "trim_outputs_v", "dc_transfer")
 
 
 def load(path):
@@ -36,8 +36,8 @@ def load(path):
 
 def link_of(parameters, offset=True):
     poles = tuple(complex(real, imaginary) for real, imaginary in parameters["poles_hz"])
-    return ber.Link(parameters["transimpedance_ohm"], poles, parameters["noise_a"],
-                    parameters["residual_offset_v"] if offset else 0.0)
+    return ber.Link(parameters["transimpedance_ohm"], poles, parameters["noise_decision_a"],
+                    parameters["residual_offset_v"] if offset else 0.0, highpass_hz=parameters["highpass_hz"])
 
 
 def write(path, header, rows):
@@ -63,7 +63,7 @@ def ber_curve(parameters, folder):
     found_offset = ber.sensitivity(lambda amplitude: ber.link_ber(shifted, amplitude, bits))
     return {"sensitivity_uapp": found * 1e6, "sensitivity_offset_uapp": found_offset * 1e6,
             "ber_at_15uapp": ratios[int(np.flatnonzero(amplitudes == 15)[0])],
-            "residual_offset_mv": shifted.offset_v * 1e3, "noise_ua": link.noise_a * 1e6}
+            "residual_offset_mv": shifted.offset_v * 1e3, "noise_decision_ua": link.noise_a * 1e6}
 
 
 def linearity(parameters, folder):

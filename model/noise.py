@@ -12,6 +12,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from model.records import RecordError, report
 
 GROUPS = {
@@ -74,6 +76,35 @@ def read_parts(path):
     if abs(power / total ** 2 - 1) > SUM_TOLERANCE:
         raise RecordError(f"{path}: the devices add to {math.sqrt(power):.4g} V, not the total {total:.4g} V")
     return total, devices
+
+
+def integrated(frequency, density, low, high):
+    """Rms of a noise density in V/sqrt(Hz) from low to high, as a power law between the swept points."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise RecordError("a noise density needs two or more points, one for each frequency")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise RecordError("the noise frequencies must be positive and rise")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise RecordError("the noise density has points that are not finite and positive")
+
+    # ngspice may stop a hair short of the last decade
+    top = frequency[-1] * (1 + 1e-6)
+    if not frequency[0] <= low < high <= top:
+        raise RecordError(f"{low:.4g} to {high:.4g} Hz is not within the sweep "
+                          f"{frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    high = min(high, frequency[-1])
+
+    inside = (frequency > low) & (frequency < high)
+    edges = np.concatenate([[low], frequency[inside], [high]])
+    power = np.exp(np.interp(np.log(edges), np.log(frequency), 2 * np.log(density)))
+    ratio = edges[1:] / edges[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    flat = np.abs(slope + 1) < 1e-9
+    exponent = np.where(flat, 0.0, slope + 1)
+    segments = np.where(flat, power[:-1] * edges[:-1] * np.log(ratio),
+                        power[:-1] * edges[:-1] * np.expm1(exponent * np.log(ratio)) / np.where(flat, 1.0, exponent))
+    return math.sqrt(float(np.sum(segments)))
 
 
 def measure(total, devices, transimpedance):

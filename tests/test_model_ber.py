@@ -112,3 +112,50 @@ def test_short_record_and_zero_noise_fail():
     bits = ber.record_bits(254)
     with pytest.raises(RecordError):
         ber.link_ber(link, 1e-5, bits)
+
+
+def test_loop_takes_a_square_wave_down_by_its_known_wander():
+    # half periods of 500 bits, corner such that the corner's rate times half a period is 1
+    bits = np.concatenate([np.ones(500, int), np.zeros(500, int)])
+    corner = 1 / (2 * np.pi * 500 * ber.UNIT_INTERVAL_S)
+    link = ber.Link(1000.0, FAST, 1e-6, highpass_hz=corner)
+    samples = ber.sampled(link, 100e-6, bits)
+    opening, _ = ber.eye_opening(samples, bits)
+    assert opening == pytest.approx(0.1 * (1 - math.tanh(0.5)), rel=0.005)
+    # the ones fall and the zeros rise through each half period, and the record repeats
+    assert samples[0, 0] > samples[0, 499] > 0 > samples[0, 999] > samples[0, 500]
+    assert np.mean(samples) == pytest.approx(0, abs=1e-6)
+
+
+def test_loop_without_a_corner_leaves_the_samples_alone():
+    bits = ber.record_bits(1270)
+    plain = ber.sampled(ber.Link(1000.0, FAST, 1e-6), 100e-6, bits)
+    assert np.array_equal(ber.sampled(ber.Link(1000.0, FAST, 1e-6, highpass_hz=0.0), 100e-6, bits), plain)
+    with pytest.raises(RecordError):
+        ber.sampled(ber.Link(1000.0, FAST, 1e-6, highpass_hz=-1e5), 100e-6, bits)
+    with pytest.raises(RecordError):
+        ber.sampled(ber.Link(1000.0, FAST, 1e-6, highpass_hz=math.nan), 100e-6, bits)
+
+
+def test_run_record_holds_one_run_between_whole_periods():
+    bits = ber.run_bits(1270, 72)
+    assert len(bits) == 1270 + 72
+    assert np.array_equal(bits[:635], ber.record_bits(1270)[:635])
+    longest = max(len(run) for run in "".join(map(str, bits)).split("0"))
+    assert longest >= 72
+
+
+@pytest.mark.parametrize("corner", [50e3, 200e3])
+def test_droop_of_a_run_is_half_the_decay_of_its_last_one(corner):
+    # the last one of the run falls by 1 - exp(-x) of half the swing, the zeros stay near their level
+    link = ber.Link(1000.0, FAST, 1e-6, highpass_hz=corner)
+    decay = 1 - math.exp(-2 * np.pi * corner * 72 * ber.UNIT_INTERVAL_S)
+    assert ber.droop(link, 100e-6) == pytest.approx(100 * decay / 2, rel=0.06)
+    assert ber.droop(ber.Link(1000.0, FAST, 1e-6), 100e-6) == pytest.approx(0, abs=1e-9)
+
+
+def test_droop_of_a_shut_eye_fails():
+    pole = 1 / (2 * np.pi * 3e-9)
+    link = ber.Link(1000.0, (-pole + 0j, -1e14 + 0j), 1e-6, highpass_hz=1e5)
+    with pytest.raises(RecordError, match="shut"):
+        ber.droop(link, 100e-6, count=1270)

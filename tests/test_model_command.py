@@ -54,9 +54,18 @@ def test_decks_sweep_the_blocks_alike_and_visit_every_code():
     codes = decks.converter(root, 0.95, 0.95).split("foreach c ")[1].splitlines()[0].split()
     assert codes == [str(code) for code in range(64)]
     assert all("set num_threads=1" in text for text in texts)
+    assert f"noise v(outp,outn) ipd {decks.DECISION_BAND}" in texts[0]
+    assert texts[1].count(decks.LOW_SWEEP) == 2
 
 
 FREQUENCY = np.logspace(6, np.log10(20e9), 214)
+NOISE_SWEEP = np.logspace(6, 10, 81)
+LOW = np.logspace(3, np.log10(40e6), 180)
+
+
+def highpass(corner):
+    s = 1j * LOW / corner
+    return 700 * s / (1 + s)
 
 
 def synthetic(circuit_scale=1.0):
@@ -66,7 +75,12 @@ def synthetic(circuit_scale=1.0):
     buffer = np.full(len(FREQUENCY), 1.1 + 0j)
     current = np.linspace(0, 200e-6, 41)
     devices = {"m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt": 0.4e-3, "r.xdut.xs2d.xrloadp.rbody": 0.3e-3}
+    # 2e-8 V/sqrt(Hz) through a 1 GHz pole gives 0.5 mV in the window and 0.77 mV to 10 GHz
+    density = 2e-8 / np.sqrt(1 + (NOISE_SWEEP / 1e9) ** 2)
     return {
+        "decision_noise": (NOISE_SWEEP, density),
+        "decision_onoise_v": np.sqrt(4e-16 * 1e9 * (np.arctan(10) - np.arctan(1e-3))),
+        "loop": {50e-6: (LOW, highpass(100e3)), 200e-6: (LOW, highpass(400e3))},
         "circuit": (FREQUENCY, circuit_scale * core * converter * buffer),
         "core": (FREQUENCY, core), "converter": (FREQUENCY, converter), "buffer": (FREQUENCY, buffer),
         "noise": (0.5e-3, devices),
@@ -89,6 +103,36 @@ def test_model_of_a_known_cascade():
     assert figures["calibration_code"] == 31
     assert figures["model_eye_mv"] == pytest.approx(92.4, rel=0.05)
     assert parameters["transimpedance_ohm"] == pytest.approx(924, rel=1e-4)
+
+
+def test_bit_errors_take_the_decision_noise_and_the_loop_corner():
+    figures, parameters = command.evaluate(synthetic())
+    decision = np.sqrt(4e-16 * 1e9 * (np.arctan(10) - np.arctan(1e-3))) / 924
+    assert figures["noise_decision_ua"] == pytest.approx(decision * 1e6, rel=1e-3)
+    assert parameters["noise_decision_a"] == pytest.approx(decision, rel=1e-3)
+    assert figures["loop_corner_50ua_khz"] == pytest.approx(100, rel=0.01)
+    assert figures["loop_corner_200ua_khz"] == pytest.approx(400, rel=0.01)
+    assert parameters["highpass_hz"] == pytest.approx(100e3, rel=0.01)
+    # noise alone needs about 2 Q sigma, less where the pulse overshoots
+    assert 0.8 * 2 * 7.03 * decision < figures["sensitivity_uapp"] * 1e-6 < 1.2 * 2 * 7.03 * decision
+    # a run of 72 ones at the corner loses about half of 1 - exp(-x) of the eye
+    for name, corner in (("model_droop_50ua_pct", 100e3), ("model_droop_pct", 400e3)):
+        decay = 1 - np.exp(-2 * np.pi * corner * 72 * 0.8e-9)
+        assert figures[name] == pytest.approx(100 * decay / 2, rel=0.25)
+
+
+def test_decision_noise_that_disagrees_with_ngspice_is_refused():
+    results = synthetic()
+    results["decision_onoise_v"] *= 1.1
+    with pytest.raises(RecordError, match="ngspice gave"):
+        command.evaluate(results)
+
+
+def test_loop_response_without_a_corner_is_refused():
+    results = synthetic()
+    results["loop"][200e-6] = (LOW, np.full(len(LOW), 700.0 + 0j))
+    with pytest.raises(RecordError, match="3 dB below"):
+        command.evaluate(results)
 
 
 @pytest.mark.parametrize("scale", [0.5, 2.0])

@@ -81,6 +81,34 @@ def test_response_without_a_corner_fails():
         frontend.bandwidth(FREQUENCY, np.full(len(FREQUENCY), 5.0 + 0j))
 
 
+LOW = np.logspace(3, np.log10(40e6), 180)
+
+
+def highpass(corner, second=2e9):
+    s = 1j * LOW
+    return 900 * (s / corner) / (1 + s / corner) / (1 + s / second)
+
+
+@pytest.mark.parametrize("corner", [50e3, 200e3, 1.3e6])
+def test_highpass_corner_of_one_zero_and_pole(corner):
+    response = highpass(corner)
+    # midband at 20 MHz sits a little below the flat level when the corner is high
+    assert frontend.highpass_corner(LOW, response) == pytest.approx(corner, rel=0.01)
+    assert frontend.highpass_error(LOW, response, corner) < 0.05
+    assert frontend.highpass_error(LOW, response, 2 * corner) > 1.0
+
+
+def test_highpass_without_a_corner_or_with_few_points_fails():
+    with pytest.raises(RecordError, match="3 dB below"):
+        frontend.highpass_corner(LOW, np.full(len(LOW), 5.0 + 0j))
+    with pytest.raises(RecordError, match="outside the sweep"):
+        frontend.highpass_corner(LOW[:100], highpass(200e3)[:100])
+    coarse = np.logspace(3, np.log10(40e6), 12)
+    response = 900 * (1j * coarse / 200e3) / (1 + 1j * coarse / 200e3)
+    with pytest.raises(RecordError, match="too few points"):
+        frontend.highpass_error(coarse, response, 200e3)
+
+
 def test_step_response_of_one_dominant_pole():
     time = np.array([-1e-9, 0.0, 1 / (2 * np.pi * 1e9), 10e-9])
     step = frontend.step_response(time, (-1e9 + 0j, -1e13 + 0j))

@@ -18,7 +18,8 @@ def parameters(gain=1000.0, curvature=0.0, lsb=1.6e-3):
     return {
         "transimpedance_ohm": 950.0,
         "poles_hz": [[-1.5e9, 1.2e9], [-1.5e9, -1.2e9]],
-        "noise_a": 0.8e-6,
+        "noise_decision_a": 0.8e-6,
+        "highpass_hz": 200e3,
         "residual_offset_v": 2e-3,
         "comparator_offset_sigma_v": 1e-3,
         "comparator_noise_v": 0.2e-3,
@@ -44,6 +45,8 @@ def test_parameters_are_read_back(tmp_path):
     link = long_records.link_of(long_records.load(path))
     assert link.poles_hz == (complex(-1.5e9, 1.2e9), complex(-1.5e9, -1.2e9))
     assert link.offset_v == 2e-3
+    assert link.noise_a == 0.8e-6
+    assert link.highpass_hz == 200e3
 
 
 def test_linear_transfer_has_no_compression_or_distortion(tmp_path):

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from model import noise
@@ -73,3 +74,45 @@ def test_command_prints_figures(tmp_path, capsys):
     assert noise.main([str(log), str(parts)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["in_ua"]) == pytest.approx(math.sqrt(14e-8) / 950 * 1e6, rel=1e-3)
+
+
+SWEEP = np.logspace(6, 10, 81)
+
+
+def one_pole(level, pole):
+    return level / np.sqrt(1 + (SWEEP / pole) ** 2)
+
+
+@pytest.mark.parametrize("low, high", [(1e6, 1e10), (1e6, 1e9), (3.3e6, 7.7e9)])
+def test_white_noise_through_one_pole(low, high):
+    # the power of 1e-8 V/sqrt(Hz) through a 1 GHz pole is 1e-16 times 1e9 times the arc tangent's span
+    expected = math.sqrt(1e-16 * 1e9 * (math.atan(high / 1e9) - math.atan(low / 1e9)))
+    assert noise.integrated(SWEEP, one_pole(1e-8, 1e9), low, high) == pytest.approx(expected, rel=1e-3)
+
+
+def test_band_past_the_pole_holds_most_of_the_noise():
+    density = one_pole(1e-8, 1e9)
+    ratio = noise.integrated(SWEEP, density, 1e6, 1e10) / noise.integrated(SWEEP, density, 1e6, 1e9)
+    assert ratio == pytest.approx(math.sqrt(math.atan(10) / math.atan(1)), rel=1e-3)
+
+
+def test_sweep_that_stops_a_hair_short_is_taken_to_its_end():
+    sweep = SWEEP.copy()
+    sweep[-1] *= 1 - 1e-7
+    density = one_pole(1e-8, 1e9)
+    assert noise.integrated(sweep, density, 1e6, 1e10) == pytest.approx(noise.integrated(SWEEP, density, 1e6, 1e10),
+                                                                        rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, density, low, high", [
+    (SWEEP, one_pole(1e-8, 1e9), 1e6, 2e10),
+    (SWEEP, one_pole(1e-8, 1e9), 1e5, 1e9),
+    (SWEEP[::-1], one_pole(1e-8, 1e9), 1e6, 1e9),
+    (SWEEP, np.where(SWEEP > 1e8, np.nan, 1e-8), 1e6, 1e9),
+    (SWEEP, -one_pole(1e-8, 1e9), 1e6, 1e9),
+    (SWEEP[:-1], one_pole(1e-8, 1e9), 1e6, 1e9),
+    (SWEEP[:1], one_pole(1e-8, 1e9)[:1], 1e6, 1e6),
+])
+def test_garbled_density_or_band_outside_the_sweep_fails(frequency, density, low, high):
+    with pytest.raises(RecordError):
+        noise.integrated(frequency, density, low, high)
