@@ -10,6 +10,10 @@ dcloop start-up around the core: settling after the supply ramp and after en is 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 venable en_source 0 pwl(0 0 1u {vdd} 16u {vdd} 16.02u 0 17u 0 17.02u {vdd})
 renable en_source en 1k
+
+* acquire as the search logic drives it, high 0.1 us after each release of en for 4.4 us
+vacquire acquire_source 0 pwl(0 0 1.1u 0 1.102u {vdd} 5.5u {vdd} 5.502u 0 17.12u 0 17.122u {vdd} 21.52u {vdd} 21.522u 0)
+racquire acquire_source acquire 1k
 iref vdd ibias 20u
 xbias ibias en nb pb nbf pbf vdd 0 bias
 
@@ -20,7 +24,7 @@ rpd pd iin 20
 xcore iin tia nbf pbf en vdd 0 core
 xreplica vref nb pb en vdd 0 replica
 xwtop iin tia vref 0 0 0 0 0 0 nb pb 0 wires_top
-xloop tia vref iin 0 nb pb en vdd 0 dcloop
+xloop tia vref iin acquire nb pb en vdd 0 dcloop
 
 .control
 save v(tia) v(vref) v(xloop.out)
