@@ -11,7 +11,7 @@ rgrid grid 0 1k
 
 .control
 save v(outp) v(outn) v(supply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsupply)
-tran 1n 14.79u
+tran 1n 14.59u
 meas tran supply_current avg i(vsupply) from=12.3u to=12.5u
 let power_mw = -supply_current*v(supply)[length(v(supply))-1]*1e3
 echo "power_mw = $&power_mw"

@@ -181,6 +181,9 @@ MODEL_FIGURES = (
     ("noise_replica_ua", "noise, replica", "uA", 3),
     ("noise_trimdac_ua", "noise, trim DAC", "uA", 3),
     ("noise_total_ua", "noise, total", "uA", 3),
+    ("noise_decision_ua", "noise at the decision, output noise to 10 GHz", "uA", 3),
+    ("loop_corner_50ua_khz", "cancellation high-pass while tracking, 50 uA", "kHz", 0),
+    ("loop_corner_200ua_khz", "cancellation high-pass while tracking, 200 uA", "kHz", 0),
     ("offset_untrimmed_mv", "offset before trim, systematic", "mV", 2),
     ("trim_step_min_mv", "trim step, smallest of 63", "mV", 2),
     ("trim_step_max_mv", "trim step, largest of 63", "mV", 2),
@@ -189,6 +192,8 @@ MODEL_FIGURES = (
     ("comparator_noise_uv", "comparator noise, estimate from .noise", "uV", 0),
     ("calibration_residual_mv", "calibration residual, worst", "mV", 2),
     ("model_eye_mv", "eye, 100 uA peak-to-peak", "mV", 1),
+    ("model_droop_50ua_pct", "eye lost over 72 identical digits, 50 uA", "%", 1),
+    ("model_droop_pct", "eye lost over 72 identical digits, 200 uA", "%", 1),
     ("sensitivity_uapp", "sensitivity at 1e-12, noise and interference", "uA", 1),
     ("sensitivity_offset_uapp", "sensitivity at 1e-12, with the worst residual as offset", "uA", 1),
 )

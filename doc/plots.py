@@ -207,12 +207,17 @@ def fold_eye(time, voltage, delay_s, stimulus=LinkStimulus(), steps=EYE_STEPS):
     Returns the offsets from the sampling instant and one row of voltages for each judged bit. Points more
     than half a unit interval outside the judged bits are NaN, which matplotlib leaves out.
     """
-    unit = stimulus.unit_interval_s
+    judged = next(segment for segment in stimulus.segments() if segment.name == "judged")
+    return fold_segment(time, voltage, delay_s, judged, steps)
+
+
+def fold_segment(time, voltage, delay_s, segment, steps=EYE_STEPS):
+    unit = segment.unit_interval_s
     offsets = np.linspace(-unit, unit, 2 * steps + 1)
-    instants = stimulus.data_start_s + delay_s + np.arange(len(stimulus.bits)) * unit
+    instants = segment.start_s + delay_s + np.arange(len(segment.bits)) * unit
     if instants[0] - unit < time[0] or instants[-1] + unit > time[-1]:
-        raise RecordError(f"the record spans {time[0]:.4g} to {time[-1]:.4g} s, not the judged bits and a unit "
-                          f"interval either side")
+        raise RecordError(f"the record spans {time[0]:.4g} to {time[-1]:.4g} s, not the bits of {segment.name} "
+                          f"and a unit interval either side")
     window = instants[:, None] + offsets[None, :]
     traces = np.interp(window, time, voltage)
     traces[(window < instants[0] - unit / 2) | (window > instants[-1] + unit / 2)] = np.nan
@@ -327,6 +332,49 @@ def plot_eye(folders, commit, stimulus=LinkStimulus(), **_):
                           f"{samples_text(runs)}, {netlist_source(runs)}, commit {commit}")
 
 
+def plot_droop(folders, commit, stimulus=LinkStimulus(), **_):
+    """The two run segments at 200 uA against time at the corner of the worst droop there, and beside them the
+    eyes of the worse run and of the PRBS7 period before them, at the sampling phase of the PRBS7 eye."""
+    runs = bench_runs(folders, "link")
+    records = {run: eye.read_record(run.path / "link.txt") for run in runs}
+    results = {run: eye.measure_segments(*record, stimulus) for run, record in records.items()}
+    def droop(run):
+        return max(results[run][name].droop_pct for name in ("ones_200", "zeros_200"))
+
+    worst = max(results, key=droop)
+    segments = {segment.name: segment for segment in stimulus.segments()}
+    worse = max(("ones_200", "zeros_200"), key=lambda name: results[worst][name].droop_pct)
+    runs_high, prbs_high, last = segments[worse], segments["prbs_200"], segments["zeros_200"]
+    result = results[worst][worse]
+    time, voltage = records[worst]
+
+    figure, (trace, folded) = plt.subplots(1, 2, figsize=SIZE_IN, dpi=DPI, sharey=True,
+                                           gridspec_kw={"width_ratios": (2, 1)})
+    inside = (time >= prbs_high.start_s) & (time <= last.end_s + 2e-9)
+    trace.plot((time[inside] - prbs_high.start_s) * 1e9, voltage[inside] * 1e3, color=COLORS[worst.corner],
+               linewidth=0.5)
+    instants = prbs_high.start_s + result.delay_s + np.arange(round((last.end_s - prbs_high.start_s) /
+                                                                     prbs_high.unit_interval_s)) * prbs_high.unit_interval_s
+    trace.plot((instants - prbs_high.start_s) * 1e9, np.interp(instants, time, voltage) * 1e3, ".", markersize=1.5,
+               color="0.2")
+    trace.set_xlabel(f"time from {prbs_high.start_s * 1e6:.4g} us (ns)")
+    trace.set_ylabel("vdiff (mV)")
+    trace.set_title(f"PRBS7, then 72 ones and 72 zeros at 200 uA, {worst.corner}", fontsize=9)
+    trace.grid(True, linewidth=0.3)
+
+    for segment, color in ((prbs_high, "0.55"), (runs_high, COLORS[worst.corner])):
+        offsets, traces = fold_segment(time, voltage, result.delay_s, segment)
+        lines = [np.column_stack((offsets * 1e12, row * 1e3)) for row in traces]
+        folded.add_collection(LineCollection(lines, colors=color, linewidths=0.4, alpha=0.35))
+    reference = results[worst]["prbs_200"].opening_v
+    folded.set_xlim(-stimulus.unit_interval_s * 1e12, stimulus.unit_interval_s * 1e12)
+    folded.set_title(f"eyes: PRBS7 {reference * 1e3:.1f} mV (grey), runs {result.opening_v * 1e3:.1f} mV", fontsize=8)
+    folded.set_xlabel("time from sampling instant (ps)")
+    folded.grid(True, linewidth=0.3)
+    return finish(figure, f"link bench, droop {result.droop_pct:.1f} % at {worst.corner}, the worst of "
+                          f"{corners_text(runs)}, {samples_text(runs)}, {netlist_source(runs)}, commit {commit}")
+
+
 def plot_noise(folders, commit, **_):
     runs = bench_runs(folders, "noise")
     styles = style_legend(runs)
@@ -421,6 +469,7 @@ def check_layout(path=LAYOUT):
 PLOTS = {
     "transimpedance": plot_transimpedance,
     "eye": plot_eye,
+    "droop": plot_droop,
     "noise": plot_noise,
     "calibration": plot_calibration,
     "ber": plot_ber,

@@ -4,7 +4,8 @@ The record is the differential output written by the deck with wrdata, columns t
 taken once a bit at a common delay after each bit's start, and that delay is swept over five unit intervals,
 because the latency of the front end is not known beforehand. The segments after the judged periods are
 sampled at the delay of the PRBS7 eye at their average, as a receiver with a settled sampling phase would.
-Droop is the loss of a run segment's eye against that PRBS7 eye. Acquisition is the time from the light step
+Droop is the loss of the eye of a run of 72 identical digits and the PRBS7 period after it, against that
+PRBS7 eye. Acquisition is the time from the light step
 until the output stays within 2 mV of the level that it holds over the last 0.2 us before data resumes.
 """
 
@@ -76,8 +77,8 @@ def measure_segments(time, voltage, stimulus=LinkStimulus()):
     for segment in segments:
         if segment.name == "settling":
             continue
-        # a run segment takes its reference's phase; the settling period at 200 uA takes that of the next one
-        key = segment.reference or ("prbs_200" if segment.name == "settling_200" else segment.name)
+        # a run segment takes its reference's phase
+        key = segment.reference or segment.name
         if key not in delays:
             delays[key] = best_delay(time, voltage, next(item for item in segments if item.name == key))
         samples = sample(time, voltage, segment, delays[key])

@@ -46,11 +46,11 @@ class Segment:
         return self.average_a + (bit - 0.5) * self.peak_to_peak_a
 
 
-def run_pattern():
-    """72 ones, a PRBS7 period, 72 zeros and another period. The period after the ones is rotated to begin
-    after its own seven ones, so that it opens with a zero and closes with ones, and each run is 72 long."""
+def run_patterns():
+    """72 ones and a PRBS7 period, then 72 zeros and another period. The period after the ones is rotated to
+    begin after its own seven ones, so that it opens with a zero and closes with ones, and each run is 72 long."""
     period = tuple(int(bit) for bit in prbs7(127))
-    return (1,) * RUN_DIGITS + period[7:] + period[:7] + (0,) * RUN_DIGITS + period
+    return (1,) * RUN_DIGITS + period[7:] + period[:7], (0,) * RUN_DIGITS + period
 
 
 @dataclasses.dataclass(frozen=True)
@@ -101,14 +101,18 @@ class LinkStimulus:
         settling = Segment("settling", self.settling_start_s, tuple(int(bit) for bit in prbs7(127 * self.settling_periods)),
                            self.average_a, self.peak_to_peak_a, unit)
         judged = after(settling, "judged", tuple(int(bit) for bit in self.bits), self.average_a, self.peak_to_peak_a)
-        runs_low = after(judged, "runs_50", run_pattern(), self.average_a, self.peak_to_peak_a, "judged")
-        if runs_low.end_s + self.edge_s >= self.step_s:
+        ones, zeros = run_patterns()
+        ones_low = after(judged, "ones_50", ones, self.average_a, self.peak_to_peak_a, "judged")
+        zeros_low = after(ones_low, "zeros_50", zeros, self.average_a, self.peak_to_peak_a, "judged")
+        if zeros_low.end_s + self.edge_s >= self.step_s:
             raise ValueError("the light step must come after the runs at the first average")
-        settling_high = Segment("settling_200", self.hold_end_s, period, self.step_average_a, self.peak_to_peak_a, unit)
-        prbs_high = after(settling_high, "prbs_200", period, self.step_average_a, self.peak_to_peak_a)
-        runs_high = after(prbs_high, "runs_200", run_pattern(), self.step_average_a, self.peak_to_peak_a, "prbs_200")
-        large = after(runs_high, "large_400", period * 2, self.step_average_a, self.large_peak_to_peak_a)
-        return [settling, judged, runs_low, settling_high, prbs_high, runs_high, large]
+        # no settling period here, because PRBS7 holds almost no energy near the tracking corner, and after the
+        # 1.2 us hold only the judged periods at 50 uA are held to the wander limit
+        prbs_high = Segment("prbs_200", self.hold_end_s, period, self.step_average_a, self.peak_to_peak_a, unit)
+        ones_high = after(prbs_high, "ones_200", ones, self.step_average_a, self.peak_to_peak_a, "prbs_200")
+        zeros_high = after(ones_high, "zeros_200", zeros, self.step_average_a, self.peak_to_peak_a, "prbs_200")
+        large = after(zeros_high, "large_400", period, self.step_average_a, self.large_peak_to_peak_a)
+        return [settling, judged, ones_low, zeros_low, prbs_high, ones_high, zeros_high, large]
 
     @property
     def end_s(self):
@@ -132,7 +136,7 @@ class LinkStimulus:
             following = segments[index + 1].start_s if index + 1 < len(segments) else None
             if following is None or following > segment.end_s + 1e-15:
                 move(segment.end_s, segment.average_a, self.edge_s)
-            if segment.name == "runs_50":
+            if segment.name == "zeros_50":
                 move(self.step_s + self.step_edge_s / 2, self.step_average_a, self.step_edge_s)
         return points
 

@@ -127,10 +127,10 @@ def test_clean_link_has_no_droop_and_acquires_on_the_decay():
     assert figures["droop_pct"] == pytest.approx(0, abs=0.5)
     assert figures["errors_all"] == 0
     assert figures["acquisition_us"] == pytest.approx(0.1 * np.log(25), abs=0.005)
-    assert figures["eye_runs_200_mv"] == pytest.approx(80, abs=0.5)
+    assert figures["eye_ones_200_mv"] == pytest.approx(80, abs=0.5)
 
 
-@pytest.mark.parametrize("first, second", [("runs_50", "runs_200"), ("runs_200", "runs_50")])
+@pytest.mark.parametrize("first, second", [("ones_50", "zeros_200"), ("zeros_200", "ones_50")])
 def test_worst_droop_is_taken_in_either_segment(first, second):
     figures = eye.figures(*link_waveform(weak={first: 71}))
     assert figures[f"droop_{first}_pct"] == pytest.approx(25, abs=1)

@@ -68,14 +68,15 @@ def test_segments_follow_each_other_and_carry_their_runs():
     stimulus = prbs.LinkStimulus()
     segments = {segment.name: segment for segment in stimulus.segments()}
     assert segments["judged"].start_s == stimulus.data_start_s
-    assert segments["runs_50"].start_s == pytest.approx(stimulus.data_end_s, abs=1e-15)
-    assert segments["settling_200"].start_s == pytest.approx(stimulus.step_s + 2e-9 + 1.2e-6, abs=1e-15)
-    for name in ("runs_50", "runs_200"):
-        bits = "".join(map(str, segments[name].bits))
-        assert bits.startswith("1" * 72) and "1" * 73 not in bits
-        assert "0" * 72 in bits and "0" * 73 not in bits
+    assert segments["ones_50"].start_s == pytest.approx(stimulus.data_end_s, abs=1e-15)
+    assert segments["prbs_200"].start_s == pytest.approx(stimulus.step_s + 2e-9 + 1.2e-6, abs=1e-15)
+    for average in (50, 200):
+        ones, zeros = ("".join(map(str, segments[f"{kind}_{average}"].bits)) for kind in ("ones", "zeros"))
+        assert ones.startswith("1" * 72) and ones[72] == "0" and "0" * 72 not in ones
+        assert zeros.startswith("0" * 72) and zeros[72] == "1" and "1" * 72 not in zeros
+        assert ones.endswith("1") and "1" * 73 not in ones + zeros
     assert segments["large_400"].peak_to_peak_a == 400e-6
-    assert {segments[name].average_a for name in ("prbs_200", "runs_200", "large_400")} == {200e-6}
+    assert {segments[name].average_a for name in ("prbs_200", "ones_200", "zeros_200", "large_400")} == {200e-6}
 
 
 def test_step_is_a_2_ns_ramp_to_200_ua_held_without_data():
