@@ -158,7 +158,7 @@ def step_response(time, poles_hz):
 NOISE_TERMS = {
     "core": ("core",),
     "converter_buffer": ("s2d", "buffer"),
-    "cancellation": ("dcloop",),
+    "cancellation": ("dcloop", "stepdet"),
     "bias": ("bias",),
     "replica": ("replica",),
     "trimdac": ("trimdac",),

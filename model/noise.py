@@ -21,6 +21,7 @@ GROUPS = {
     "bias": r"\.xdut\.xbias\.",
     "core": r"\.xdut\.xcore\.",
     "dcloop": r"\.xdut\.xdcloop\.",
+    "stepdet": r"\.xdut\.xstepdet\.",
     "s2d": r"\.xdut\.xs2d\.",
     "buffer": r"\.xdut\.xbuffer\.",
     "trimdac": r"\.xdut\.xtrimdac\.",
