@@ -28,16 +28,26 @@ xdetector tia vref step nb en detector_supply 0 stepdet
 cstep step 0 10f
 
 .control
-save v(vdd) v(step) v(tia) v(vref) v(acquire) v(xdetector.tavg) v(xdetector.vavg) i(vdetector)
+save v(vdd) v(step) v(tia) v(vref) v(acquire) v(xdetector.tlow) v(xdetector.thigh) v(xdetector.vgate) i(vdetector)
 tran 2n 31.6u
 meas tran detector_current avg i(vdetector) from=21u to=21.9u
 let detector_current_ua = 1e6*detector_current
 echo "detector_current_ua = $&detector_current_ua"
 
+* thresholds from the shifts of the two tia paths, while the light is dark and steady
+let low = v(tia) - v(xdetector.tlow)
+let high = v(xdetector.thigh) - v(tia)
+meas tran shift_low avg low from=21u to=21.9u
+meas tran shift_high avg high from=21u to=21.9u
+let threshold_rising_mv = 1e3*shift_low
+let threshold_falling_mv = 1e3*shift_high
+echo "threshold_rising_mv = $&threshold_rising_mv"
+echo "threshold_falling_mv = $&threshold_falling_mv"
+
 let supply = v(vdd)
 let step = v(step)
 let error = v(tia) - v(vref)
-let average = v(xdetector.tavg) - v(xdetector.vavg)
+let average = (v(xdetector.tlow) + v(xdetector.thigh))/2 - v(xdetector.vgate)
 let acquire = v(acquire)
 set wr_singlescale
 set wr_vecnames

@@ -153,6 +153,7 @@ def measure(table, stimulus=AdaptStimulus()):
             continue
         caught += 1
         figures[f"delay_{name}_us"] = (inside[0] - start) * 1e6
+        figures[f"trip_{name}_mv"] = 1e3 * np.interp(inside[0], time, table["average"])
         falls = crossings(time, step, half, rising=False)
         falls = falls[falls > inside[0]]
         figures[f"high_{name}_us"] = ((falls[0] if len(falls) else time[-1]) - inside[0]) * 1e6
