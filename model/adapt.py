@@ -1,8 +1,9 @@
 """Light steps and data for the step detector's testbench, and the count of its triggers.
 
 Running this module rewrites benches/dcloop_adapt_stimulus.spice, which is committed. The record that the
-testbench writes holds time, supply, step and average (the difference of the detector's plain averages of
-tia and vref). A trigger is a rising edge of step through half the supply.
+testbench writes holds time, supply, step and average (the mean of the detector's two shifted averages of
+tia, less its vref gate node). A trigger is a rising edge of step through half the supply, and its trip level
+is the average at that edge.
 """
 
 import argparse

@@ -31,6 +31,19 @@ def test_every_step_caught_with_its_delay():
     assert figures["high_0_to_200ua_us"] == pytest.approx(0.5, abs=0.005)
 
 
+def test_trip_level_is_the_average_at_the_rise():
+    stimulus = adapt.AdaptStimulus()
+    table = record(case_pulses())
+    time = table["time"]
+    for (start, level), sign in zip(stimulus.steps, (1, 1, -1)):
+        inside = (time >= start) & (time < start + stimulus.window_s)
+        table["average"][inside] = sign * 20e-3 * (time[inside] - start) / 1e-6
+    figures = adapt.measure(table)
+    assert figures["trip_0_to_50ua_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["trip_200_to_0ua_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["peak_0_to_200ua_mv"] == pytest.approx(20.0, abs=0.05)
+
+
 def test_rise_during_data_is_counted_and_a_missed_step_is_not():
     stimulus = adapt.AdaptStimulus()
     data_start = stimulus.data[1][0]
