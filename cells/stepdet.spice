@@ -18,7 +18,7 @@ XCS thigh vss sky130_fd_pr__cap_mim_m3_1 W=38 L=38
 * vref to the gates
 * no current flows here, so vref carries no dc load. Both vgate devices sit on the diode sides of
 * their pairs, because a drain that swings would kick this node through its overlap capacitance
-XRV vref vgate vss sky130_fd_pr__res_high_po W=0.35 L=256 $ 250 kohm, near 0.4 us with the two gates
+XRV vref vgate vss sky130_fd_pr__res_high_po W=0.35 L=256 $ 250 kohm, hides the two gates from the replica's low-pass
 
 * pfet bias
 * four units, because the comparators' 18 load gates on pl took about 8 us to wake on one
