@@ -11,8 +11,8 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 venable en_source 0 pwl(0 0 1u {vdd} 16u {vdd} 16.02u 0 17u 0 17.02u {vdd})
 renable en_source en 1k
 
-* acquire as the search logic drives it, high 0.1 us after each release of en for 4.4 us
-vacquire acquire_source 0 pwl(0 0 1.1u 0 1.102u {vdd} 5.5u {vdd} 5.502u 0 17.12u 0 17.122u {vdd} 21.52u {vdd} 21.522u 0)
+* acquire as the search logic drives it, high 0.1 us after each release of en for 123 cycles of 40 ns
+vacquire acquire_source 0 pwl(0 0 1.1u 0 1.102u {vdd} 6.02u {vdd} 6.022u 0 17.12u 0 17.122u {vdd} 22.04u {vdd} 22.042u 0)
 racquire acquire_source acquire 1k
 iref vdd ibias 20u
 xbias ibias en nb pb nbf pbf vdd 0 bias
