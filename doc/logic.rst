@@ -107,9 +107,11 @@ The code is held while done is high and changes again only after a new start by 
 Acquisition
 -----------
 
-acquire rises on edge 3, one edge after the synchroniser releases the logic. It falls on edge 125, five edges
-(LeadCycles plus one) before the first trial code is set and 14 before the first strobe, so the loop tracks
-at its slow corner for 0.56 us before the comparator is first clocked. It stays low through the search.
+acquire rises on edge 3, one edge after the synchroniser releases the logic. It falls on edge 99, 31 edges
+(LeadCycles plus one) before the first trial code is set and 40 before the first strobe, so the loop tracks
+at its slow corner for 1.6 us before the comparator is first clocked. It stays low through the search. The
+fall comes 3.96 us after the release, so that the small swing of the loop's control node at the change of
+state has passed before the 5 us in which the start-up must settle.
 
 After done, step is synchronised in two stages and its rising edge opens a window of WindowCycles (12 cycles,
 0.48 us). acquire rises on the third edge after step rises at the pin and falls 12 edges later, whatever step
@@ -125,7 +127,7 @@ An edge inside an open window neither stretches it nor opens another one after i
      - acquire falls
    * - release of rst_n or en
      - edge 3
-     - edge 125
+     - edge 99
    * - rising edge of step at the pin after done, between edges n - 1 and n
      - edge n + 2
      - edge n + 14
@@ -167,7 +169,7 @@ adds one to ``failures``.
    * - every reset and every low en, each cycle while held
      - trim 32, done, strobe and acquire low
    * - every search
-     - acquire rises on edge 3 and falls on edge 125, once, with step toggled every four cycles until edge 187
+     - acquire rises on edge 3 and falls on edge 99, once, with step toggled every four cycles until edge 187
    * - every search, after done
      - acquire low while step holds its level, and after a falling edge of step
    * - every search, step high for 1, 3 and 60 cycles after done

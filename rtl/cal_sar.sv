@@ -1,7 +1,7 @@
 module cal_sar #(
     parameter int SettleCycles = 128,
     parameter int DwellCycles = 8,
-    parameter int LeadCycles = 4,
+    parameter int LeadCycles = 30,
     parameter int WindowCycles = 12
 ) (
     input  logic       clk,

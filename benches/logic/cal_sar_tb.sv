@@ -6,7 +6,7 @@ module cal_sar_tb;
   localparam int HoldCycles = 40;
   localparam real LsbMv = 1.6;
   localparam int AcquireRise = 3;
-  localparam int AcquireFall = 125;
+  localparam int AcquireFall = 99;
   localparam int WindowCycles = 12;
   localparam int StepLatency = 3;
   localparam int StepQuiet = 187;
