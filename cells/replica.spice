@@ -34,8 +34,10 @@ xr2 vdd tia vss sky130_fd_pr__res_high_po W=5.73 L=57.57
 xrf tia x1 vss sky130_fd_pr__res_high_po W=2.85 L=34.86
 
 * output low-pass
-xrlp tia vref vss sky130_fd_pr__res_high_po W=0.69 L=210.74 $ 100 kohm
-xclp vref vss sky130_fd_pr__cap_mim_m3_1 W=28.28 L=28.28 $ 1.6 pF, near 1 MHz
+* a low resistance on a large capacitor, because the ota's pair and the step detector hang their gates on vref
+* and draw their charge through it at start-up and at each change of the loop's state
+xrlp tia vref vss sky130_fd_pr__res_high_po W=0.69 L=52.69 $ 25 kohm
+xclp vref vss sky130_fd_pr__cap_mim_m3_1 W=56.57 L=56.57 $ 6.4 pF, near 1 MHz
 
 * enable
 xmei enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

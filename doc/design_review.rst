@@ -252,3 +252,93 @@ specification, the plan and a description of these changes, ran nothing, and rep
      - ``loops`` rows stability_replica_rgc and stability_replica_gain
      - at least 100.5 degrees (booster, ff_cold) and 79.4 degrees (gain stage, tt) in the sign-off run of
        ``.ci/run`` on commit 83d7bd3, met
+
+Review of the built specification and of the adaptive cancellation corner
+--------------------------------------------------------------------------
+
+The built circuit was measured again with decks outside the sign-off run (ac with the passives at their
+corners, ac on the supply, output noise to 10 GHz, and links with PRBS7 at 200 uA, 400 uA peak-to-peak and
+72 identical digits), and one reviewer read the specification's later work against the whole design. R13,
+R14, R16 and R17 concern the limiting amplifier and the blocks still to be drawn, and wait for them. The result
+of each case is that of ``signoff run signoff/estia.toml`` on the commit named in the README's results, unless
+the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Result
+   * - R11. The outputs have 1.47 to 2.57 GHz of bandwidth, so a decision behind them sees 1.54 to 1.86 times
+       the noise of the 1 MHz to 1 GHz window, and the model's sensitivity was taken from the window
+     - serious
+     - every bit error figure of the model takes the output noise integrated to 10 GHz, printed as
+       noise_decision_ua; the noise row keeps the specification's window
+     - ``model`` figures noise_decision_ua and sensitivity_uapp
+     - RESULT_R11
+   * - R12. The cancellation corner rises with the light to about 1.3 MHz at ff_cold and 200 uA, and 72
+       identical digits close the eye from 78 to 55 mV there
+     - serious
+     - the loop tracks at 50 to 200 kHz with every current of its OTA scaled down about 58 times, and runs at
+       2 to 6 MHz while acquire is high
+     - ``dcloop_loop`` rows tracking_corner and acquisition_corner; ``link`` row droop
+     - RESULT_R12
+   * - R13. The output common mode is 1.030 V at ss_hot and 200 uA against its 1.0 V floor
+     - moderate
+     - waits for the limiting amplifier, whose input must keep it
+     - ``ac`` row headroom_output
+     - RESULT_R13
+   * - R14. The drawn core runs every net to a bus column, which puts 120 fF of wiring on iin
+     - moderate
+     - waits for the next blocks to be drawn, with short signal nets
+     - extracted rows
+     - open
+   * - R15. The two judged PRBS7 periods differ by 0.93 mV at tt against the eye code's 1 mV refusal, and a
+       slower tracking corner would make it worse
+     - moderate
+     - the light that arrives after calibration opens an acquisition window, which settles it before the
+       judged periods
+     - ``link`` figures wander_mv and acquisition_us
+     - RESULT_R15
+   * - R16. An offset loop of a limiting amplifier closed through a 100 kHz low-pass acts as a 3 to 10 MHz
+       high-pass
+     - serious
+     - waits for the limiting amplifier
+     - none yet
+     - open
+   * - R17. An offset loop closed on the limiting amplifier's input would fight the search on outp and outn
+     - serious
+     - waits for the limiting amplifier
+     - none yet
+     - open
+   * - R18. Data of 400 uA peak-to-peak swings tia by about 148 mV, as much as a dark-to-200 uA step, so a level
+       threshold on the raw error cannot tell a light step from data
+     - serious
+     - the step detector compares a 0.4 us average of tia with vref in both directions, and the logic opens
+       a timed window of 12 cycles on each rising edge of its output after done
+     - ``dcloop_adapt`` rows adapt_data_quiet and adapt_steps; ``link`` rows droop, acquisition and
+       function_all
+     - RESULT_R18
+   * - R19. A loop slowed to 200 kHz at its fastest case leaves about 36 kHz at ss_hot in the dark, so start-up
+       would take about 10 us
+     - serious
+     - acquire is held by the logic's timer from the release through most of the start-up wait and falls
+       without moving charge on Cint; the tracking corner spread is held to 4 to 1
+     - ``startup``, ``loop_startup``, ``calibration`` with 12 samples at each corner
+     - RESULT_R19
+   * - R20. Repeating the locked rows in two modes and adding whole-circuit transients would take CI to about
+       50 minutes
+     - moderate
+     - the locked rows are judged once; the 72-digit runs, the light step and the 400 uA data are in the link
+       stimulus after the judged periods; the step detector's mismatch runs are held to two corners
+     - ``.ci/run`` time in the README
+     - RESULT_R20
+   * - R21. Ripple on the supply enters iin through the cancellation source, whose gate sat on Cint to vss,
+       and 10 mV equals 4.6 to 7.6 uA at the input
+     - serious
+     - Cint returns to vdd, the source's own rail
+     - ``psrr`` row supply_rejection
+     - RESULT_R21
