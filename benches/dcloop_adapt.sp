@@ -20,11 +20,11 @@ rpd pd iin 20
 xlight pd 0 adapt_photocurrent
 xacquire acquire 0 adapt_acquire
 xcore iin tia nbf pbf en vdd 0 core
-xreplica vref nb pb en vdd 0 replica
+xreplica vref vref_level nb pb en vdd 0 replica
 xwtop iin tia vref 0 0 0 0 0 0 nb pb 0 wires_top
 xloop tia vref iin acquire nb pb en vdd 0 dcloop
 vdetector vdd detector_supply 0
-xdetector tia vref step nb en detector_supply 0 stepdet
+xdetector tia vref_level step nb en detector_supply 0 stepdet
 cstep step 0 10f
 
 .control

@@ -11,7 +11,7 @@ vsupply vdd 0 {vdd}
 vsupply_loop vdd_loop 0 {vdd}
 venable en_source 0 {vdd}
 renable en_source en 1k
-vacquire acquire_source 0 dc 0 pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
+vacquire acquire_source 0 0
 racquire acquire_source acquire 1k
 iref vdd ibias 20u
 xbias ibias en nb pb nbf pbf vdd 0 bias
@@ -21,7 +21,7 @@ cpd pd 0 0.3p
 ipd pd 0 dc {iavg} ac 0
 rpd pd iin 20
 xcore iin tia nbf pbf en vdd 0 core
-xreplica vref nb pb en vdd 0 replica
+xreplica vref vref_level nb pb en vdd 0 replica
 xwtop iin tia vref 0 0 0 0 0 0 nb pb 0 wires_top
 
 * loop broken at the ota's inverting input, a gate, so one voltage injection gives
@@ -111,15 +111,5 @@ let zt_fast_level = zt_fast_200mhz/sqrt(2)
 meas ac corner_fast when zt_fast=zt_fast_level rise=1
 let cancel_fast_corner_khz = corner_fast/1000
 echo "cancel_fast_corner_khz = $&cancel_fast_corner_khz"
-
-* back to tracking from the acquiring state, as after start-up; the search decides
-* from 0.56 us after acquire falls, before the tracking loop can remove a kick
-alter @ipd[acmag]=0
-tran 2n 1.2u
-meas tran tia_search find v(tia) at=0.76u
-meas tran out_search find v(xloop.out) at=0.76u
-let state_error_mv = 1000*(tia_search - $tia_tracking)
-echo "ota_out_search_v = $&out_search"
-echo "state_error_mv = $&state_error_mv"
 .endc
 .end

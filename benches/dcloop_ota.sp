@@ -64,9 +64,17 @@ meas dc range_bottom_v find v(xrange.out) when gain=500 cross=last
 meas dc source_top_ua find source_ua when gain=500 cross=1
 meas dc source_bottom_ua find source_ua when gain=500 cross=last
 
-* slew on cint for a 1 v step of the differential input, timed from 0.5 v to 0.9 v, in
-* the acquiring state, where the loop starts up and takes light steps; tracking runs the
-* ota on 1/62 of its currents and slews near 0.2 v/us
+* slew on cint for a 1 v step of the differential input, timed from 0.5 v to 0.9 v, first tracking
+tran 5n 6u
+meas tran rise_time_tracking trig v(xrange.out) val=0.5 rise=1 td=2u targ v(xrange.out) val=0.9 rise=1 td=2u
+meas tran fall_time_tracking trig v(xrange.out) val=0.9 fall=1 td=4u targ v(xrange.out) val=0.5 fall=1 td=4u
+let slew_tracking_up_v_us = 0.4e-6/rise_time_tracking
+let slew_tracking_down_v_us = 0.4e-6/fall_time_tracking
+echo "slew_tracking_up_v_us = $&slew_tracking_up_v_us"
+echo "slew_tracking_down_v_us = $&slew_tracking_down_v_us"
+
+* then acquiring, the state in which the loop starts up and takes light steps
+* tracking is a linear 50 to 200 khz loop whose gm cannot carry 2 v/us at a 0.5 v error
 alter @vacquire[dc] = $supply_level
 tran 5n 6u
 meas tran rise_time trig v(xrange.out) val=0.5 rise=1 td=2u targ v(xrange.out) val=0.9 rise=1 td=2u

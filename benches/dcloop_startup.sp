@@ -11,8 +11,8 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 venable en_source 0 pwl(0 0 1u {vdd} 16u {vdd} 16.02u 0 17u 0 17.02u {vdd})
 renable en_source en 1k
 
-* acquire as the search logic drives it, high 0.1 us after each release of en for 123 cycles of 40 ns
-vacquire acquire_source 0 pwl(0 0 1.1u 0 1.102u {vdd} 6.02u {vdd} 6.022u 0 17.12u 0 17.122u {vdd} 22.04u {vdd} 22.042u 0)
+* acquire as the search logic drives it, high 0.1 us after each release of en for 96 cycles of 40 ns
+vacquire acquire_source 0 pwl(0 0 1.1u 0 1.102u {vdd} 4.94u {vdd} 4.942u 0 17.12u 0 17.122u {vdd} 20.96u {vdd} 20.962u 0)
 racquire acquire_source acquire 1k
 iref vdd ibias 20u
 xbias ibias en nb pb nbf pbf vdd 0 bias
@@ -22,7 +22,7 @@ cpd pd 0 0.3p
 ipd pd 0 dc {iavg}
 rpd pd iin 20
 xcore iin tia nbf pbf en vdd 0 core
-xreplica vref nb pb en vdd 0 replica
+xreplica vref vref_level nb pb en vdd 0 replica
 xwtop iin tia vref 0 0 0 0 0 0 nb pb 0 wires_top
 xloop tia vref iin acquire nb pb en vdd 0 dcloop
 

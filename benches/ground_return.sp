@@ -24,7 +24,7 @@ ipd pd 0 dc {iavg} ac {ac_input}
 rpd pd iin 20
 
 xcore iin tia nbf pbf en vdd 0 core
-xreplica vref nb pb en vdd 0 replica
+xreplica vref vref_level nb pb en vdd 0 replica
 xdcloop tia vref iin 0 nb pb en vdd 0 dcloop
 
 vcode high 0 {vdd}

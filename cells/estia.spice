@@ -24,9 +24,9 @@ xs2d tia vref s2dp s2dn trimp trimn nb vdd vss s2d
 xbuffer s2dp s2dn outp outn nb vdd vss buffer
 
 * dc cancellation, fast while acquire is high
-xreplica vref nb pb en vdd vss replica
+xreplica vref vref_level nb pb en vdd vss replica
 xdcloop tia vref iin acquire nb pb en vdd vss dcloop
-xstepdet tia vref step nb en vdd vss stepdet
+xstepdet tia vref_level step nb en vdd vss stepdet
 
 * offset calibration
 xtrimdac trim0 trim1 trim2 trim3 trim4 trim5 trimp trimn nb vdd vss trimdac

@@ -3,7 +3,7 @@
 * core's finger and strip widths. The sink carries one quarter of m1's current, not of the core's sink,
 * so the core matches it with a pedestal near 36 uA.
 * The bias gates are left unfiltered here because vref passes the 1 MHz low-pass.
-.subckt replica vref nb pb en vdd vss
+.subckt replica vref level nb pb en vdd vss
 
 * photodiode stand-in
 xcpd iin vss sky130_fd_pr__cap_mim_m3_1 W=5.92 L=5.92 $ 75 fF
@@ -29,14 +29,15 @@ xmbh boost enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 xms iin nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=28.8 nf=4 ad={0.29*28.8} as={0.29*28.8} pd={2*28.8+0.58} ps={2*28.8+0.58} $ 150 uA
 
 * gain stage
-xm3 tia x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad={0.29*12} as={0.29*12} pd={2*12+0.58} ps={2*12+0.58}
-xr2 vdd tia vss sky130_fd_pr__res_high_po W=5.73 L=57.57
-xrf tia x1 vss sky130_fd_pr__res_high_po W=2.85 L=34.86
+xm3 level x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad={0.29*12} as={0.29*12} pd={2*12+0.58} ps={2*12+0.58}
+xr2 vdd level vss sky130_fd_pr__res_high_po W=5.73 L=57.57
+xrf level x1 vss sky130_fd_pr__res_high_po W=2.85 L=34.86
 
 * output low-pass
+* level, ahead of it, feeds the step detector, which filters it through its own resistor into its gates.
 * a low resistance on a large capacitor, because the ota's pair and the step detector hang their gates on vref
 * and draw their charge through it at start-up and at each change of the loop's state
-xrlp tia vref vss sky130_fd_pr__res_high_po W=0.69 L=52.69 $ 25 kohm
+xrlp level vref vss sky130_fd_pr__res_high_po W=0.69 L=52.69 $ 25 kohm
 xclp vref vss sky130_fd_pr__cap_mim_m3_1 W=56.57 L=56.57 $ 6.4 pF, near 1 MHz
 
 * enable

@@ -15,7 +15,9 @@ simulated from its extracted layout. A single-ended-to-differential converter co
 tia with vref, the output of a dark one-quarter replica of the core behind a 1 MHz low-pass, and a CML
 buffer drives outp and outn. A cancellation loop (an OTA integrating on an on-chip capacitor, driving a
 pfet source) returns the average photocurrent to the input, so the core's operating point does not move
-between dark and 200 uA.
+between dark and 200 uA. The loop tracks at a high-pass corner of 50 to 200 kHz, low enough that long runs of
+identical digits keep their eye, and a step detector with the search logic switches it to a corner of a few
+MHz for the start-up and for a short window after each step of the average light.
 
 At start-up a SAR search sets a 6-bit binary current trim DAC on the converter's loads, deciding with a
 StrongARM comparator on the outputs.
@@ -30,10 +32,11 @@ Block diagram
          ^                                                                           |     ^          |
          |                                                                           v     |          v
          +---------------- dcloop (OTA on Cint, pfet source) <------------- vref ----+   trimdac   comparator
-                                     ^                                                 ^          |
-                        replica (1/4 core, dark, 1 MHz low-pass)                       |          v
-                                                                       trim0..trim5 ---+--- cal_logic (SAR)
-   ibias --> bias --> nb, pb and the filtered nbf, pbf, off while en is low   clk, rst_n, en --^    done
+                             ^       ^                                                 ^          |
+                             |    replica (1/4 core, dark, 1 MHz low-pass)             |          v
+                             +-- acquire ---------------------------- trim0..trim5 ---+--- cal_logic (SAR)
+                                  stepdet (tia against vref, averaged) --- step ------------^   done
+   ibias --> bias --> nb, pb and the filtered nbf, pbf, off while en is low           clk, rst_n, en
 
 Pins
 ----
@@ -165,11 +168,52 @@ of offset and ended within 1.95 mV, with the final code at least 23 codes from e
 7.62 us from the release of rst_n in the testbench to done, and the offset moved by less than 0.1 mV after a
 step to 200 uA and back.
 
+Cancellation loop
+-----------------
+
+The loop's OTA integrates vref - tia on 6.5 pF returned to vdd, the rail of the pfet source that it drives,
+so supply ripple leaves the source's gate-source voltage alone. It has two states, set by the search logic's
+output acquire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - State
+     - acquire
+     - Use
+   * - tracking
+     - low
+     - normal operation, a high-pass corner of 50 to 200 kHz at every corner and average light, so a run of
+       72 identical digits loses little of the eye
+   * - acquisition
+     - high
+     - start-up and light steps, a corner of 2 to 6 MHz
+   * - off
+     - en low
+     - control node pulled to vss, so every start approaches from the full-on side
+
+The states differ only in the OTA's currents, which all change about 58 times through the same devices, with
+its input pair in weak inversion in both. A mismatch of the OTA then refers to its input by nearly the same
+voltage in either state, so the change of state moves tia by under 1 mV, and a capacitor from the OTA's output
+to its sources' gate returns the charge that the mirror's gates give up when the currents fall.
+
+acquire is high from the release of rst_n or en for 96 cycles of clk (3.84 us), which covers the start-up of
+the bias, the replica and the loop, and falls 40 cycles before the search's first decision, so the search
+decides on the loop in its tracking state. After done, the step detector (``stepdet``) compares a 0.4 us
+average of tia with vref, with thresholds of about 10.7 mV in each direction. Each rising edge of its output
+opens a window of 12 cycles (0.48 us) in which acquire is high again, and the loop then returns to tracking
+whatever the light does. Data of 100 uA peak-to-peak with 72-digit runs stays under the thresholds, while a
+step of 50 uA or more from or to the dark crosses them within 1 us. Data of 400 uA peak-to-peak may open a
+window, which costs no bit. The window's timing is in the reference page of the search logic (Search logic,
+Acquisition).
+
 Start-up
 --------
 
 After the supply ramp, and after en rises, the bias, the core and the cancellation loop settle within the
-start-up figure of the table, well inside the 128 cycles that the search waits before its first decision.
+start-up figure of the table, with the loop in its acquisition state until 3.96 us after the release of rst_n
+or en. The search waits 128 cycles before its first decision.
 While en is low the bias lines are pulled off and the search is held in reset. The supply current with en
 low is not characterised.
 

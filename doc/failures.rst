@@ -307,3 +307,75 @@ The link's two judged periods differ in mean by up to 0.93 mV
     judged ones, which brought ff_cold to 0.915 mV. In ``signoff run`` on commit e4db031 the periods differ by
     0.93 mV at tt, 0.92 mV at ff_cold and under 0.18 mV at the slow corners, so the margin to the refusal is
     small at tt and ff_cold.
+
+Adaptive cancellation corner
+----------------------------
+
+A degenerated OTA moved tia by up to 12.8 mV at the change of state
+    The first tracking state shorted a 117 kohm degeneration between split tails while acquire was high. Every
+    current mismatch of the tails, the folding sources and the mirror is then referred to the input through the
+    tracking gm of about 17 uS, so with 12 mismatch samples at ss_hot tia moved by -5.3 to 12.8 mV when
+    acquire fell, and the search, which starts soon after, decided on a loop still moving. The OTA now scales
+    every current about 58 times between the states through the same devices, with its pair in weak inversion
+    in both, so a mismatch refers to the input as about n Vt times its ratio in either state. The step is
+    -0.11 to 0.51 mV over the same samples.
+
+A switched tail carried a surge through the cascodes
+    Switching the tail current in one step while the folding sources' gate pfold settled slowly put up to 60 mV
+    on the OTA's output. The tail is now mirrored from pfold, so it follows the sources through the change.
+
+The mirror sat in triode while tracking
+    The self-biased cascode mirror's resistor dropped only 6 mV at 0.4 uA, so the mirror ran at about 35 mV of
+    drain-source voltage. A narrow diode now biases the mirror's cascode in both states.
+
+The change of state pulled charge from Cint
+    When the currents fall, the mirror's gate charge drains and the output copies it, which moved the control
+    node by several mV and left the slow loop to bring it back. An RC on the reference switch only delayed the
+    step and made it worse (+7 mV at ss_hot). A 0.4 pF capacitor from out to pfold returns about the same
+    charge, because pfold rises as the mirror's gate falls, both by the log of the same current ratio.
+
+The step detector dragged vref at start-up
+    The first detector hung 6 pF behind 120 kohm on vref and sank 53 nA from it, and a later one hung its
+    pairs' gates on vref behind 250 kohm. Either slowed vref by more than 1 us after a start, so the slow loop,
+    in tracking once acquire fell, lagged vref and the search ended 21 mV off at ss_hot. The detector now takes
+    no current from vref, and the replica's low-pass is 25 kohm on 6.4 pF in place of 100 kohm on 1.6 pF, so
+    the gates on vref draw their charge through a quarter of the resistance.
+
+A level threshold on the detector's pair came out at 17 mV
+    Unequal tails on a degenerated pair turn percent-level current errors into mV. The thresholds are now small
+    currents, a sink on one tia average and a source on the other, through the 120 kohm averaging resistors in
+    front of undegenerated pairs.
+
+The detector's comparators woke 6 to 8 us after the supply
+    One 1.25 uA unit drove the gates of 18 large loads, and when the comparators woke their tail nodes kicked
+    the high-value vref gate node through the pairs' gate capacitance. The pfet bias now runs on four units,
+    and both vref-side devices sit on the low-swing side of their pairs.
+
+The detector's threshold sat inside the spread of the loop's offset
+    Tuned against the old loop, which nulled a light step within about 0.2 us, a dark-to-50 uA step gave only
+    7 to 9 mV of averaged error against 4 to 6 mV from data. Against the tracking loop the same step holds
+    20 mV, so the thresholds moved to about 10.7 mV.
+
+The planted detector fault went uncaught
+    Removing only the 3 pF averaging capacitors still left the tia paths filtered by 120 kohm and the pairs'
+    gates, so data stayed under the higher threshold. The fault now leaves out the whole averaging.
+
+acquire fell one edge late
+    acquire compared the count before the edge, which trails the edge number by three, so it fell one edge
+    later than its lead. The threshold is now SettleCycles - LeadCycles - 2, and the logic's testbench checks
+    the falling edge in every search.
+
+The model counted the droop twice
+    A first droop record held runs of both signs, so the eye lost on both sides. The model and the link now
+    take each run of 72 identical digits with the PRBS7 period after it on its own, against the PRBS7 eye.
+
+The first run of ones was 79 digits long
+    PRBS7 from the all-ones seed begins with seven ones, so 72 ones followed by a period made a run of 79. The
+    period after the ones is rotated to begin after its own seven ones.
+
+The extended link testbench ran past its time-out
+    Data at 1.25 Gb/s costs about 20 to 30 minutes of simulation for each microsecond on transistors, because
+    every 80 ps edge shrinks the time step. With a settling period at 200 uA and two periods at 400 uA peak to
+    peak the testbench had not finished at tt after 30 minutes. The settling period at 200 uA was dropped,
+    because PRBS7 holds almost no energy near the tracking corner, the 400 uA data was cut to one period, and
+    the testbench has 60 minutes.

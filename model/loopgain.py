@@ -49,7 +49,7 @@ LOOPS = {
     "rgc": Loop("rgc", "core", ("x1", "gate", "iin")),
     "gain": Loop("gain", "core", ("tia", "x1", "vss")),
     "replica_rgc": Loop("replica_rgc", "replica", ("x1", "gate", "iin")),
-    "replica_gain": Loop("replica_gain", "replica", ("tia", "x1", "vss")),
+    "replica_gain": Loop("replica_gain", "replica", ("level", "x1", "vss")),
     "cancel": Loop("cancel", "dcloop", ("foldr", "tiagate", "tr")),
     "cancel_fast": Loop("cancel_fast", "dcloop", ("foldr", "tiagate", "tr"), base="cancel", mode="acquire"),
 }

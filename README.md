@@ -10,8 +10,10 @@ dominant one, and a shunt-feedback common-source stage turns the current into a 
 cell, the core, whose booster senses the input through a small level shift so the common-gate device keeps its
 headroom at the slow corners. A converter and a CML buffer drive the differential outputs. A cancellation loop
 returns the average photocurrent to the input through a pfet source, comparing the core's output with a dark
-one-quarter replica. At start-up a SAR search sets a 6-bit trim DAC on the converter's loads by the decisions
-of a StrongARM comparator on the outputs.
+one-quarter replica. The loop tracks at a corner of 50 to 200 kHz, so long runs of identical digits keep
+their eye, and runs at a few MHz while the search logic holds its pin acquire high: through the start-up, and
+for a timed window after a step detector finds a step of the average light. At start-up a SAR search sets a
+6-bit trim DAC on the converter's loads by the decisions of a StrongARM comparator on the outputs.
 
 ```
  photodiode                   core (drawn)
@@ -19,10 +21,11 @@ of a StrongARM comparator on the outputs.
        ^                                                                           |     ^          |
        |                                                                           v     |          v
        +---------------- dcloop (OTA on Cint, pfet source) <------------- vref ----+   trimdac   comparator
-                                   ^                                                 ^          |
-                      replica (1/4 core, dark, 1 MHz low-pass)                       |          v
-                                                                     trim0..trim5 ---+--- cal_logic (SAR)
- ibias --> bias --> nb, pb and the filtered nbf, pbf, off while en is low   clk, rst_n, en --^    done
+                           ^       ^                                                 ^          |
+                           |    replica (1/4 core, dark, 1 MHz low-pass)             |          v
+                           +-- acquire ---------------------------- trim0..trim5 ---+--- cal_logic (SAR)
+                                stepdet (tia against vref, averaged) --- step ------------^   done
+ ibias --> bias --> nb, pb and the filtered nbf, pbf, off while en is low           clk, rst_n, en
 ```
 
 ## Results
