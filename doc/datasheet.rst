@@ -188,24 +188,30 @@ output acquire.
        72 identical digits loses little of the eye
    * - acquisition
      - high
-     - start-up and light steps, a corner of 2 to 6 MHz
+     - start-up and light steps, a corner of 1.4 to 3.9 MHz
    * - off
      - en low
      - control node pulled to vss, so every start approaches from the full-on side
 
-The states differ only in the OTA's currents, which all change about 58 times through the same devices, with
-its input pair in weak inversion in both. A mismatch of the OTA then refers to its input by nearly the same
-voltage in either state, so the change of state moves tia by under 1 mV, and a capacitor from the OTA's output
-to its sources' gate returns the charge that the mirror's gates give up when the currents fall.
+The OTA's input pair sits on two 24 uA tails joined by a 117 kohm degeneration, so its transconductance while
+tracking is about 2/RD, near 1/40 of the pair's own. An lvt switch shorts the degeneration while acquire is
+high. Only the transconductance changes, so without mismatch the change of state moves tia by under 1 mV.
+With mismatch it does not: a current mismatch of the tails, the folding sources or the mirror refers to the
+input through the tracking transconductance. Over 12 samples at ss_hot in the dark (``dcloop_loop`` on commit
+38793cb, the same cell) tia moved by -5.3 to 12.8 mV when acquire fell, which the loop then removes at its
+tracking corner. A step that large also eats into the step detector's thresholds, so the detector's rows with
+mismatch are open (``signoff/pending``).
 
 acquire is high from the release of rst_n or en for 96 cycles of clk (3.84 us), which covers the start-up of
 the bias, the replica and the loop, and falls 40 cycles before the search's first decision, so the search
 decides on the loop in its tracking state. After done, the step detector (``stepdet``) compares a 0.4 us
-average of tia with vref, with thresholds of about 10.7 mV in each direction. Each rising edge of its output
+average of tia with the replica's output, taken ahead of vref's low-pass and filtered by the detector's own
+resistor into its gates, so that the detector draws no charge through vref. Its thresholds are about 10.7 mV
+in each direction. Each rising edge of its output
 opens a window of 12 cycles (0.48 us) in which acquire is high again, and the loop then returns to tracking
 whatever the light does. Data of 100 uA peak-to-peak with 72-digit runs stays under the thresholds, while a
 step of 50 uA or more from or to the dark crosses them within 1 us. Data of 400 uA peak-to-peak may open a
-window, which costs no bit. The window's timing is in the reference page of the search logic (Search logic,
+window, and the link testbench counts its bits in the row function_all. The window's timing is in the reference page of the search logic (Search logic,
 Acquisition).
 
 Start-up

@@ -311,35 +311,43 @@ The link's two judged periods differ in mean by up to 0.93 mV
 Adaptive cancellation corner
 ----------------------------
 
-A degenerated OTA moved tia by up to 12.8 mV at the change of state
-    The first tracking state shorted a 117 kohm degeneration between split tails while acquire was high. Every
-    current mismatch of the tails, the folding sources and the mirror is then referred to the input through the
-    tracking gm of about 17 uS, so with 12 mismatch samples at ss_hot tia moved by -5.3 to 12.8 mV when
-    acquire fell, and the search, which starts soon after, decided on a loop still moving. The OTA now scales
-    every current about 58 times between the states through the same devices, with its pair in weak inversion
-    in both, so a mismatch refers to the input as about n Vt times its ratio in either state. The step is
-    -0.11 to 0.51 mV over the same samples.
+The degenerated OTA moves tia by up to 12.8 mV at the change of state with mismatch
+    The tracking state shorts a 117 kohm degeneration between split tails while acquire is high. Every current
+    mismatch of the tails, the folding sources and the mirror is then referred to the input through the
+    tracking gm of about 17 uS, so with 12 mismatch samples at ss_hot tia moved by -5.3 to 12.8 mV when acquire
+    fell (``dcloop_loop`` on commit 38793cb). This is the design in use, and its mismatch rows of the step
+    detector stay open. Two later attempts, recorded below, removed the step but failed the start-up rows, so
+    they were not taken.
 
-A switched tail carried a surge through the cascodes
-    Switching the tail current in one step while the folding sources' gate pfold settled slowly put up to 60 mV
-    on the OTA's output. The tail is now mirrored from pfold, so it follows the sources through the change.
+A current-scaled OTA kicked the control node at the change of state (second attempt, not taken)
+    Scaling every OTA current about 58 times between the states through the same devices, with the pair in
+    weak inversion in both, brought the step with mismatch to -0.11 to 0.51 mV. But when the currents fall
+    the mirror's gate charge drains and the output copies it, which moved the control node by several mV and
+    left the slow loop to bring it back, so ``dcloop_startup`` gave 5.17 to 7.58 us against 5 us (commit
+    4ad6bfe). An RC on the reference switch only delayed the step (+7 mV at ss_hot). The same cell's OTA gain
+    fell to 47.4 dB at ss_hot while tracking, because the pfet cascodes' gate bias stayed fixed while their
+    source-gate voltage fell with the current.
 
-The mirror sat in triode while tracking
-    The self-biased cascode mirror's resistor dropped only 6 mV at 0.4 uA, so the mirror ran at about 35 mV of
-    drain-source voltage. A narrow diode now biases the mirror's cascode in both states.
+A charge-balanced current-scaled OTA still missed the start-up (third attempt, not taken)
+    A 0.4 pF capacitor from the OTA's output to the folding sources' gate returns about the mirror's charge,
+    because both move by the log of the same current ratio, and left no net charge at tt and ss_hot in the
+    block testbench (commit bd67087). In the whole circuit at ss_hot the control node still moved 6 to 9 mV
+    when acquire fell, and ``startup`` gave 5.8 and 6.3 us. A cascode bias that follows the state brought the
+    gain to 88 dB but put its own charge on Cint (settling 4.5 to 6.2 us in a trial, not committed).
 
-The change of state pulled charge from Cint
-    When the currents fall, the mirror's gate charge drains and the output copies it, which moved the control
-    node by several mV and left the slow loop to bring it back. An RC on the reference switch only delayed the
-    step and made it worse (+7 mV at ss_hot). A 0.4 pF capacitor from out to pfold returns about the same
-    charge, because pfold rises as the mirror's gate falls, both by the log of the same current ratio.
+The degenerated OTA slews down at 1.96 V/us at ss_cold
+    With acquire high, the self-biased cascode mirror's 22 kohm resistor drops too much at the full folding
+    current, which pushes the mirror's input cascode into triode and limits the current that pulls the output
+    down.
 
 The step detector dragged vref at start-up
-    The first detector hung 6 pF behind 120 kohm on vref and sank 53 nA from it, and a later one hung its
-    pairs' gates on vref behind 250 kohm. Either slowed vref by more than 1 us after a start, so the slow loop,
-    in tracking once acquire fell, lagged vref and the search ended 21 mV off at ss_hot. The detector now takes
-    no current from vref, and the replica's low-pass is 25 kohm on 6.4 pF in place of 100 kohm on 1.6 pF, so
-    the gates on vref draw their charge through a quarter of the resistance.
+    The first detector hung 6 pF behind 120 kohm on vref and sank 53 nA from it, so vref settled more than
+    1 us late after a start, the slow loop, in tracking once acquire fell, lagged it, and the search ended
+    21 mV off at ss_hot. A later detector hung its pairs' gates on vref behind 250 kohm, and after en was low
+    for 1 us vref still settled 5 us late, so ``startup`` gave 7.2 us at ss_cold in the dark. The detector now
+    takes its reference from the replica's output ahead of vref's low-pass, a node of low impedance, through
+    its own 250 kohm, and the replica's low-pass is 25 kohm on 6.4 pF in place of 100 kohm on 1.6 pF, so the
+    OTA's gate on vref draws its charge through a quarter of the resistance.
 
 A level threshold on the detector's pair came out at 17 mV
     Unequal tails on a degenerated pair turn percent-level current errors into mV. The thresholds are now small
