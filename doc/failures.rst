@@ -340,6 +340,12 @@ The degenerated OTA slews down at 1.96 V/us at ss_cold
     current, which pushes the mirror's input cascode into triode and limits the current that pulls the output
     down.
 
+Supply ripple entered the input through the cancellation source
+    The source's pfet had its source on vdd and its gate on Cint to vss, so 10 mV of ripple moved its
+    gate-source voltage by 10 mV and gave 8.8 uA at the input at tt and 50 uA (``psrr``). Cint now returns to
+    vdd, and the source's well sits on its own source, which gave 3.4 to 4.5 uA at tt and ff_cold (``psrr`` on
+    commit 38793cb). The rest comes mostly through tia near 1 GHz (see Gain stage level and supply ripple).
+
 The step detector dragged vref at start-up
     The first detector hung 6 pF behind 120 kohm on vref and sank 53 nA from it, so vref settled more than
     1 us late after a start, the slow loop, in tracking once acquire fell, lagged it, and the search ended
@@ -387,3 +393,33 @@ The extended link testbench ran past its time-out
     peak the testbench had not finished at tt after 30 minutes. The settling period at 200 uA was dropped,
     because PRBS7 holds almost no energy near the tracking corner, the 400 uA data was cut to one period, and
     the testbench has 60 minutes.
+
+Gain stage level and supply ripple
+----------------------------------
+
+These trials were made on working copies with ``signoff sim`` and ``--samples 0``, and with Cint returned to
+vdd. The ripple figures come from a copy of the ``ac`` testbench that drives the supply source, each being the
+ripple at the outputs over the transimpedance at the same frequency, for 10 mV, worst from 1 MHz to 1 GHz at 0
+and 200 uA. None of them is in the design yet.
+
+tia followed the replica and not the core
+    R1 raised to 5.6 kohm with the input sink at W=100 in the core alone left tia within 0.1 mV of its old
+    level (0.833 V at ff_cold) and spread the dark pedestal from 9.5 to 75 uA, because the loop holds tia at
+    vref, which the replica sets. A dc change of the core must be made in the replica too, at a quarter of the
+    current and four times the resistance.
+
+A filter on R2 lowered the bandwidth and raised the ripple
+    R2 split into two 0.42 kohm halves with 2 pF to ground between them (tt, 200 uA) lowered the bandwidth
+    from 2062 to 1618 MHz and raised the ripple at 1 GHz from 3.9 to 5.2 uA, because above the filter's
+    corner tia sees only half of R2.
+
+R1 sets both the supply dependence of tia and the largest ripple path
+    R1 takes (vdd - x1)/R1 out of M1's current in Rf, so tia falls by about 0.3 V for each volt of supply,
+    and it turns 10 mV of ripple into 2.5 to 3.5 uA at x1. With R1 removed from the core and the replica,
+    the input sink at W=91 (W=21.12 in the replica) and R2 at 0.6 kohm (2.4 kohm), tia was at least 0.964 V
+    at the four crossings and 1.037 V at the corners, the transimpedance at least 58.34 dBohm, the bandwidth
+    at least 1335 MHz, the noise 0.879 uA, and ``core.toml`` gave SIGNOFF PASS with the core at 1478 MHz.
+    The ripple was 1.25 uA at tt, 1.93 uA at ff_cold, 2.47 uA at ss_cold and 3.03 uA at ss_hot, the rest
+    coming mostly through the cancellation pfet's well at iin and through R2. R1 at 10 kohm instead raised
+    the ripple at ss_hot to 5.0 uA. The R1-free core was not taken into the design in this round, because the
+    link and the mismatch runs were not made with it.
