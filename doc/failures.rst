@@ -392,7 +392,7 @@ The extended link testbench ran past its time-out
     every 80 ps edge shrinks the time step. With a settling period at 200 uA and two periods at 400 uA peak to
     peak the testbench had not finished at tt after 30 minutes. The settling period at 200 uA was dropped,
     because PRBS7 holds almost no energy near the tracking corner, the 400 uA data was cut to one period, and
-    the testbench has 60 minutes.
+    the testbench may run for 100 minutes.
 
 Gain stage level and supply ripple
 ----------------------------------
