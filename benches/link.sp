@@ -1,4 +1,4 @@
-link testbench: calibration in the dark, 2.9 us at 50 uA, one settling and two judged PRBS7 periods at 100 uA peak-to-peak, then 72-digit runs, a step to 200 uA, the same runs and 400 uA peak-to-peak there
+link testbench: calibration in the dark, 2.9 us at 50 uA, then one settling and two judged PRBS7 periods at 100 uA peak-to-peak
 .include ../cells/estia.spice
 .include frame.spice
 .include link_stimulus.spice
@@ -11,7 +11,7 @@ rgrid grid 0 1k
 
 .control
 save v(outp) v(outn) v(supply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vsupply)
-tran 1n 14.59u
+tran 1n 12.52u
 meas tran supply_current avg i(vsupply) from=12.3u to=12.5u
 let power_mw = -supply_current*v(supply)[length(v(supply))-1]*1e3
 echo "power_mw = $&power_mw"

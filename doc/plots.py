@@ -335,7 +335,7 @@ def plot_eye(folders, commit, stimulus=LinkStimulus(), **_):
 def plot_droop(folders, commit, stimulus=LinkStimulus(), **_):
     """The two run segments at 200 uA against time at the corner of the worst droop there, and beside them the
     eyes of the worse run and of the PRBS7 period before them, at the sampling phase of the PRBS7 eye."""
-    runs = bench_runs(folders, "link")
+    runs = bench_runs(folders, "link_segments")
     records = {run: eye.read_record(run.path / "link.txt") for run in runs}
     results = {run: eye.measure_segments(*record, stimulus) for run, record in records.items()}
     def droop(run):
@@ -371,7 +371,7 @@ def plot_droop(folders, commit, stimulus=LinkStimulus(), **_):
     folded.set_title(f"eyes: PRBS7 {reference * 1e3:.1f} mV (grey), runs {result.opening_v * 1e3:.1f} mV", fontsize=8)
     folded.set_xlabel("time from sampling instant (ps)")
     folded.grid(True, linewidth=0.3)
-    return finish(figure, f"link bench, droop {result.droop_pct:.1f} % at {worst.corner}, the worst of "
+    return finish(figure, f"link_segments bench, droop {result.droop_pct:.1f} % at {worst.corner}, the worst of "
                           f"{corners_text(runs)}, {samples_text(runs)}, {netlist_source(runs)}, commit {commit}")
 
 

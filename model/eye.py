@@ -143,19 +143,26 @@ def measure(time, voltage, stimulus=LinkStimulus()):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="eye opening and bit errors of a link record")
     parser.add_argument("record", help="wrdata file with columns time and vdiff")
+    parser.add_argument("--segments", action="store_true",
+                        help="the record goes on past the judged periods, as link_segments writes it")
     arguments = parser.parse_args(argv)
-    return report(lambda: figures(*read_record(arguments.record)))
+    stimulus = LinkStimulus(extended=arguments.segments)
+    return report(lambda: figures(*read_record(arguments.record), stimulus))
 
 
 def figures(time, voltage, stimulus=LinkStimulus()):
     eye = measure(time, voltage, stimulus)
-    segments = measure_segments(time, voltage, stimulus)
-    acquired_s, movement_v = acquisition(time, voltage, stimulus)
     values = {
         "eye_mv": eye.opening_v * 1e3,
         "errors": eye.errors,
         "eye_delay_ns": eye.delay_s * 1e9,
         "wander_mv": (max(eye.period_means_v) - min(eye.period_means_v)) * 1e3,
+    }
+    if not stimulus.extended:
+        return values
+    segments = measure_segments(time, voltage, stimulus)
+    acquired_s, movement_v = acquisition(time, voltage, stimulus)
+    values |= {
         "droop_pct": max(result.droop_pct for result in segments.values() if not math.isnan(result.droop_pct)),
         "acquisition_us": acquired_s * 1e6,
         "acquisition_level_movement_mv": movement_v * 1e3,

@@ -156,9 +156,18 @@ def test_level_still_moving_gives_the_whole_hold():
     assert figures["acquisition_us"] == pytest.approx(1.202, abs=1e-3)
 
 
-def test_command_prints_the_figures(tmp_path, capsys):
-    path = write(tmp_path / "link.txt", *link_waveform())
+def test_command_prints_the_judged_figures_alone(tmp_path, capsys):
+    path = write(tmp_path / "link.txt", *waveform(nrz(0.040)))
     assert eye.main([str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["eye_mv"]) == pytest.approx(80, abs=0.5)
+    assert printed["errors"] == "0"
+    assert "droop_pct" not in printed
+
+
+def test_command_prints_the_segments_figures(tmp_path, capsys):
+    path = write(tmp_path / "link.txt", *link_waveform())
+    assert eye.main([str(path), "--segments"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["eye_mv"]) == pytest.approx(80, abs=0.5)
     assert printed["errors"] == "0"
@@ -167,9 +176,9 @@ def test_command_prints_the_figures(tmp_path, capsys):
     assert float(printed["eye_large_400_mv"]) == pytest.approx(320, abs=2)
 
 
-def test_judged_record_alone_is_too_short(tmp_path):
+def test_judged_record_alone_is_too_short_for_the_segments(tmp_path):
     path = write(tmp_path / "link.txt", *waveform(nrz(0.040)))
-    assert eye.main([str(path)]) == 1
+    assert eye.main([str(path), "--segments"]) == 1
 
 
 def test_missing_record_fails(tmp_path):

@@ -24,8 +24,9 @@ def test_photocurrent_levels_and_edges():
     assert all(later >= earlier for earlier, later in zip(times, times[1:]))
 
 
-def test_committed_stimulus_is_current():
-    assert prbs.STIMULUS_FILE.read_text() == prbs.stimulus_text()
+@pytest.mark.parametrize("path, extended", [(prbs.STIMULUS_FILE, False), (prbs.SEGMENTS_FILE, True)])
+def test_committed_stimulus_is_current(path, extended):
+    assert path.read_text() == prbs.stimulus_text(prbs.LinkStimulus(extended=extended))
 
 
 def written_points(text):
@@ -38,12 +39,21 @@ def shortest_edge(points):
     return min(later[0] - earlier[0] for earlier, later in zip(points, points[1:]) if later[1] != earlier[1])
 
 
-def test_written_stimulus_keeps_every_edge_at_80_ps():
-    points = written_points(prbs.STIMULUS_FILE.read_text())
+@pytest.mark.parametrize("path, extended", [(prbs.STIMULUS_FILE, False), (prbs.SEGMENTS_FILE, True)])
+def test_written_stimulus_keeps_every_edge_at_80_ps(path, extended):
+    points = written_points(path.read_text())
     times = [time for time, _ in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert shortest_edge(points) >= 80e-12 * (1 - 1e-6)
-    assert len(points) == len(prbs.LinkStimulus().breakpoints())
+    assert len(points) == len(prbs.LinkStimulus(extended=extended).breakpoints())
+
+
+def test_judged_stimulus_ends_at_the_average_after_its_periods():
+    stimulus = prbs.LinkStimulus(extended=False)
+    points = stimulus.breakpoints()
+    assert [segment.name for segment in stimulus.segments()] == ["settling", "judged"]
+    assert points[-1][1] == stimulus.average_a
+    assert points[-1][0] == pytest.approx(stimulus.data_end_s + stimulus.edge_s / 2, abs=1e-15)
 
 
 def test_edge_check_sees_a_rounded_edge():
