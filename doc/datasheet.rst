@@ -188,7 +188,7 @@ output acquire.
        72 identical digits loses little of the eye
    * - acquisition
      - high
-     - start-up and light steps, a corner of 1.4 to 3.9 MHz
+     - start-up and light steps, a corner of 1.46 to 4.09 MHz (``dcloop_loop``, ``.ci/run`` on commit 3d9a948)
    * - off
      - en low
      - control node pulled to vss, so every start approaches from the full-on side
@@ -211,7 +211,9 @@ in each direction. Each rising edge of its output
 opens a window of 12 cycles (0.48 us) in which acquire is high again, and the loop then returns to tracking
 whatever the light does. Data of 100 uA peak-to-peak with 72-digit runs stays under the thresholds, while a
 step of 50 uA or more from or to the dark crosses them within 1 us. Data of 400 uA peak-to-peak may open a
-window, and the link testbench counts its bits in the row function_all. The window's timing is in the reference page of the search logic (Search logic,
+window. The testbench ``link_segments`` sends all of these after the judged periods of the link record, but
+it runs for over an hour a corner and has not yet finished with the present circuit, so its rows (droop,
+acquisition and the errors over every segment) are open. The window's timing is in the reference page of the search logic (Search logic,
 Acquisition).
 
 Start-up

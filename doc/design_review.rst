@@ -278,19 +278,19 @@ the entry names another run.
      - every bit error figure of the model takes the output noise integrated to 10 GHz, printed as
        noise_decision_ua; the noise row keeps the specification's window
      - ``model`` figures noise_decision_ua and sensitivity_uapp
-     - RESULT_R11
+     - noise_decision_ua 1.22 to 1.47 uA and sensitivity 17.0 to 20.5 uA (``.ci/run`` on commit 3d9a948), so the stretch sensitivity is unmet and printed
    * - R12. The cancellation corner rises with the light to about 1.3 MHz at ff_cold and 200 uA, and 72
        identical digits close the eye from 78 to 55 mV there
      - serious
-     - the loop tracks at 50 to 200 kHz with every current of its OTA scaled down about 58 times, and runs at
-       2 to 6 MHz while acquire is high
-     - ``dcloop_loop`` rows tracking_corner and acquisition_corner; ``link`` row droop
-     - RESULT_R12
+     - the loop tracks at 50 to 200 kHz with a 117 kohm degeneration on its OTA's pair, which a switch shorts
+       while acquire is high for a corner of a few MHz
+     - ``dcloop_loop`` rows tracking_corner and acquisition_corner; ``link_segments`` row droop
+     - tracking 52.6 to 195 kHz, met; acquisition 1.46 MHz at ss_hot in the dark, open; droop not yet measured (``link_segments`` not finished) (``.ci/run`` on commit 3d9a948)
    * - R13. The output common mode is 1.030 V at ss_hot and 200 uA against its 1.0 V floor
      - moderate
      - waits for the limiting amplifier, whose input must keep it
      - ``ac`` row headroom_output
-     - RESULT_R13
+     - 1.030 V at ss_hot and 200 uA (``.ci/run`` on commit 3d9a948), met, and still waiting for the amplifier
    * - R14. The drawn core runs every net to a bus column, which puts 120 fF of wiring on iin
      - moderate
      - waits for the next blocks to be drawn, with short signal nets
@@ -301,8 +301,8 @@ the entry names another run.
      - moderate
      - the light that arrives after calibration opens an acquisition window, which settles it before the
        judged periods
-     - ``link`` figures wander_mv and acquisition_us
-     - RESULT_R15
+     - ``link`` figure wander_mv; ``link_segments`` row acquisition
+     - judged periods within 0.84 mV at tt (``.ci/run`` on commit 3d9a948); acquisition not yet measured
    * - R16. An offset loop of a limiting amplifier closed through a 100 kHz low-pass acts as a 3 to 10 MHz
        high-pass
      - serious
@@ -317,28 +317,30 @@ the entry names another run.
    * - R18. Data of 400 uA peak-to-peak swings tia by about 148 mV, as much as a dark-to-200 uA step, so a level
        threshold on the raw error cannot tell a light step from data
      - serious
-     - the step detector compares a 0.4 us average of tia with vref in both directions, and the logic opens
+     - the step detector compares a 0.4 us average of tia with the replica's level in both directions, and the logic opens
        a timed window of 12 cycles on each rising edge of its output after done
-     - ``dcloop_adapt`` rows adapt_data_quiet and adapt_steps; ``link`` rows droop, acquisition and
+     - ``dcloop_adapt`` rows adapt_data_quiet and adapt_steps; ``link_segments`` rows droop, acquisition and
        function_all
-     - RESULT_R18
+     - no edge during data and every step caught at the four corners; one edge during data at ss_cold sample 7, open (``.ci/run`` on commit 3d9a948)
    * - R19. A loop slowed to 200 kHz at its fastest case leaves about 36 kHz at ss_hot in the dark, so start-up
        would take about 10 us
      - serious
      - acquire is held by the logic's timer from the release through most of the start-up wait and falls
        without moving charge on Cint; the tracking corner spread is held to 4 to 1
      - ``startup``, ``loop_startup``, ``calibration`` with 12 samples at each corner
-     - RESULT_R19
+     - startup at most 4.76 us and calibration_time 7.62 us, met; loop_startup 5.27 us at ff_cold in the dark and offset_light and offset_dark_return up to 13.7 and 18.8 mV with mismatch, open (``.ci/run`` on commit 3d9a948)
    * - R20. Repeating the locked rows in two modes and adding whole-circuit transients would take CI to about
        50 minutes
      - moderate
-     - the locked rows are judged once; the 72-digit runs, the light step and the 400 uA data are in the link
-       stimulus after the judged periods; the step detector's mismatch runs are held to two corners
+     - the locked rows are judged once and the step detector's mismatch runs are held to two corners; the
+       72-digit runs, the light step and the 400 uA data were put in the link stimulus after the judged
+       periods, but that record ran past an hour a corner, so it is the make target ``link_segments``
+       outside the sign-off run
      - ``.ci/run`` time in the README
-     - RESULT_R20
+     - see the README's CI time
    * - R21. Ripple on the supply enters iin through the cancellation source, whose gate sat on Cint to vss,
        and 10 mV equals 4.6 to 7.6 uA at the input
      - serious
-     - Cint returns to vdd, the source's own rail
+     - Cint returns to vdd, the source's own rail; the rest, mostly through tia near 1 GHz, is open
      - ``psrr`` row supply_rejection
-     - RESULT_R21
+     - 8.8 uA before the change; 1.79 to 4.44 uA after it (``.ci/run`` on commit 3d9a948), open

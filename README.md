@@ -30,68 +30,52 @@ for a timed window after a step detector finds a step of the average light. At s
 
 ## Results
 
-Figures of the whole circuit on transistors, from `signoff run signoff/estia.toml` on commit b080623, whose
-verdict was SIGNOFF PASS. The core is simulated from its drawn layout, extracted by Magic with capacitance
-only, and every other block from its schematic with the estimated wire loads of `wires_top` (the routing to
-the photodiode pad, the cancellation source, the converter and the OTA). Note that signoff prints "on the
-schematic" on each row even then; its notes list the blocks that are simulated from their schematics, and the
-core is not among them. Figures marked model come from the Python model, whose parameters the same run
-simulated at each corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and
-ff_cold (1.98 V, -40 C), with 12 mismatch samples at each corner for the calibration rows. The datasheet,
-`doc/datasheet.rst`, gives the minimum, typical and maximum of every row from the same run.
+Figures of the whole circuit on transistors, from the sign-off run of `signoff/estia.toml` inside a clean-clone
+`.ci/run` on commit 3d9a948. The core is simulated from its drawn layout, extracted by Magic with capacitance
+only, and every other block from its schematic with the estimated wire loads of `wires_top`. Note that
+signoff prints "on the schematic" on each row even then; its notes list the blocks that are simulated from
+their schematics, and the core is not among them. Figures marked model come from the Python model, whose
+parameters the same run simulated at each corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 12 mismatch samples at each corner for the
+calibration rows. That run's verdict was not SIGNOFF PASS: the rows marked open below failed, and each now
+stands in `signoff/pending` with its reason. The datasheet's table of characteristics was not regenerated
+from it and still gives the run on b080623.
 
 | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Midband differential transimpedance | at least 54 dBohm | 58.2 dBohm | ff_cold | core extracted | met |
-| Bandwidth at -3 dB | at least 700 MHz (900 MHz stretch) | 1467 MHz | ss_hot, 200 uA | core extracted | met |
-| Gain peaking | at most 1 dB | 0.20 dB | ss_hot | core extracted | met |
-| Input-referred noise, 1 MHz to 1 GHz | at most 1.5 uA | 0.985 uA | ss_hot, 200 uA | core extracted | met |
-| Output offset after calibration | at most 12 mV | 1.95 mV | ss_hot, sample 4 | core extracted | met |
-| Output offset before trim | printed | 0.59 to 12.3 mV | | core extracted | |
+| Midband differential transimpedance | at least 54 dBohm | 58.35 dBohm | ff_cold | core extracted | met |
+| Bandwidth at -3 dB | at least 700 MHz (900 MHz stretch) | 1409 MHz | ss_hot | core extracted | met |
+| Input-referred noise, 1 MHz to 1 GHz | at most 1.5 uA | 0.961 uA | ss_hot, 200 uA | core extracted | met |
+| Output offset after calibration | at most 12 mV | 6.03 mV | ss_hot, sample 10 | core extracted | met |
+| Output offset before trim | printed | 0.03 to 25.0 mV | | core extracted | |
 | Calibration time | at most 10 us | 7.62 us | | core extracted | met |
 | Bit errors, one settling and two judged PRBS7 periods | 0 | 0 | every corner | core extracted | met |
-| Vertical eye, 100 uA peak-to-peak at 50 uA | at least 30 mV | 79.6 mV | ff_cold | core extracted | met |
-| The same eye from the model | printed | 82.1 mV | ff_cold | model | |
-| Supply power | at most 12 mW at tt | 8.94 mW | tt | core extracted | met |
-| Phase margin, booster loop | at least 45 deg | 98.3 deg | ff_cold | core extracted | met |
-| Phase margin, gain stage | at least 45 deg | 79.1 deg | tt | core extracted | met |
-| Phase margin, replica's booster loop and gain stage | at least 45 deg | 100.5 and 79.4 deg | ff_cold, tt | core extracted | met |
-| Phase margin, cancellation loop | at least 60 deg | 77.4 deg | ff_cold, 200 uA | core extracted | met |
-| Start-up settling | at most 5 us | 4.00 us | ss_hot, dark | core extracted | met |
-| Cancellation loop's own start-up | at most 5 us | 3.96 us | ss_hot, dark | core extracted | met |
-| Offset at 200 uA after a 2 ns step | at most 12 mV | 1.87 mV | ss_hot, sample 4 | core extracted | met |
-| Offset in the dark after the step back | at most 12 mV | 1.95 mV | ss_hot, sample 4 | core extracted | met |
-| Dark cancellation current | at least 10 uA | 16.8 uA | ff_cold, sample 8 | core extracted | met |
-| Its spread, sigma of 12 samples | printed | 6.3 to 8.8 uA | ff_cold highest | core extracted | |
-| M1 drain-source voltage | at least 0.2 V | 0.280 V | ss_cold | core extracted | met |
-| Booster load headroom | at least 0.3 V | 0.381 V | ss_cold | core extracted | met |
-| Input node above the input sink | at least 0.3 V | 0.361 V | ss_hot | core extracted | met |
-| Gain stage output tia | at least 0.95 V at ss_cold | 1.10 V | ss_cold | core extracted | met |
-| Output common mode | at least 1.0 V | 1.030 V | ss_hot, 200 uA | core extracted | met |
-| Core alone, bandwidth | at least 700 MHz | 1651 MHz | ss_hot | core extracted | met |
-| Ground return, bias block to core, at 10 MHz | at most 500 nA/mV | 239 nA/mV | ff_cold | core extracted | met |
-| Cancellation OTA gain | at least 54 dB | 71.2 dB | ss_hot | schematic | met |
-| Cancellation OTA slew, rising and falling | at least 2 V/us | 3.04 and 2.87 V/us | ss_cold | schematic | met |
-| Comparator offset, sigma | at most 2 mV at tt | 1.01 mV | tt | schematic | met |
-| Model against transistors, midband transimpedance | at most 0.5 dB | 0.050 dB | ss_hot | model | met |
-| Sensitivity at 1e-12, noise and interference (stretch) | at most 15 uA | 13.6 uA | ss_hot | model | met |
-| The same with the worst calibration residual as an offset | printed | 31.2 uA | ss_hot | model | |
-| Logic testbench failures | 0 | 0 | | RTL, Icarus | met |
-| Unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
-| Violations after the OpenROAD flow | 0 | 0 | | routed layout | met |
-| Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 29.98 and 0.178 ns | slow, fast | routed layout | met |
-| Planted faults: OTA inputs exchanged, Rf at half length, search inverted | caught | by loop_startup, transimpedance and logic_bench | | | met |
-| Core bandwidth in `core.toml` | at least 700 MHz | 1651 MHz | ss_hot, 200 uA | core extracted | met |
-| Core DRC (Magic and KLayout) and LVS | clean, match | no violation; 19 devices and 7 ports match | | layout | met |
-| Core area | printed | 13561 um2 | | layout | |
-| Planted fault, Rf contact missing | fails LVS | caught by LVS | | layout | met |
+| Vertical eye, 100 uA peak-to-peak at 50 uA | at least 30 mV | 80.5 mV | ff_cold | core extracted | met |
+| Supply power | at most 12 mW at tt | 9.05 mW | tt | core extracted | met |
+| Phase margin, cancellation loop, tracking | at least 60 deg | 89.9 deg | ss_cold | core extracted | met |
+| Phase margin, cancellation loop, acquire high | at least 60 deg | 60.5 deg | ff_cold, 200 uA | core extracted | met |
+| Start-up settling | at most 5 us | 4.76 us | ff_cold, dark | core extracted | met |
+| Cancellation corner, tracking | 50 to 200 kHz | 52.6 to 195 kHz | ss_hot dark, ff_cold 200 uA | schematic | met |
+| Cancellation corner, acquire high | 2 to 10 MHz | 1.46 MHz | ss_hot, dark | schematic | open |
+| Supply ripple at the input, per 10 mV, 1 MHz to 1 GHz | at most 1.5 uA | 4.44 uA | ff_cold, 200 uA | core extracted | open |
+| Cancellation loop's own start-up | at most 5 us | 5.27 us | ff_cold, dark | schematic | open |
+| OTA slew, falling, acquire high | at least 2 V/us | 1.70 V/us | ff_cold | schematic | open |
+| Offset at 200 uA after a 2 ns step | at most 12 mV | 13.7 mV | tt, sample 10 | core extracted | open |
+| Offset in the dark after the step back | at most 12 mV | 18.8 mV | ss_cold, sample 10 | core extracted | open |
+| Step detector, edges during data with 72-digit runs | 0 | 1 | ss_cold, sample 7 | schematic | open |
+| Step detector, light steps caught | 3 of 3 | 3 | every corner | schematic | met |
+| Model against transistors, midband transimpedance | at most 0.5 dB | 0.075 dB | ss_hot | model | met |
+| Noise at the decision, output noise to 10 GHz | printed | 1.22 to 1.47 uA | | model | |
+| Sensitivity at 1e-12 (stretch) | at most 15 uA | 20.5 uA | ss_hot | model | unmet, gates nothing |
+| Eye lost over 72 identical digits | printed | 1.4 to 3.3 % | | model | |
+| Droop, acquisition and errors past the judged periods | 10 %, 1 us, 0 | not run | | | open |
 
-The four rows of the drawn core alone are from `signoff run signoff/core.toml` on commit b080623, which
-gave SIGNOFF PASS with 749 fF of extracted wiring capacitance.
-
-Every open case of the design reviews is listed with its reason in `signoff/pending`. The design review is in
-`doc/design_review.rst`, the design failures met so far are in `doc/failures.rst`, and the crossings of the
-ranges in `doc/crossings.rst`.
+The rows of droop, acquisition and bit errors over the 72-digit runs, the light step and the 400 uA data are
+judged by `make link_segments` (configuration `signoff/segments/segments.toml`) outside the sign-off run,
+because that record had not finished at tt after 60 minutes. The crossings of the ranges (`make crossings`)
+were not run again with the present loop. Every open case of the design reviews is listed with its reason in
+`signoff/pending`. The design review is in `doc/design_review.rst`, the design failures met so far are in
+`doc/failures.rst`, and the crossings of the ranges in `doc/crossings.rst`.
 
 ## Tools
 
@@ -106,8 +90,10 @@ with the packages of `requirements.txt`, a Python with the klayout module (`$PYT
 The test command is `make test`: pytest on the measurement code, the model and the datasheet's scripts, then
 `signoff run` on each configuration in `signoff/`. `.ci/run` installs what the project uses, builds the search
 logic's Verilator library (`make cosim`), draws the core (`make layout`) and runs `make test`. A whole
-`.ci/run` with an empty HOME on a clean clone of commit a5f92c8 took 24 minutes on 8 cores, most of it in the
-sign-off run of `estia.toml`, and both configurations gave SIGNOFF PASS.
+`.ci/run` with an empty HOME on a clean clone of commit 3d9a948 took 37 minutes on 8 cores, most of it in the
+sign-off run of `estia.toml`. `core.toml` gave SIGNOFF PASS there, and `estia.toml` gave SIGNOFF FAIL on seven
+rows and one fault that were not yet in `signoff/pending`. They are listed there now, with the figures of that
+run, and `.ci/run` was not run again after that.
 
 The sign-off run of `estia.toml` includes three command testbenches besides the decks. `model` simulates the
 blocks at each corner and fits the model, `logic` runs the search logic's self-checking testbench and its reset
