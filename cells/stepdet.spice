@@ -1,6 +1,6 @@
 * light-step detector
 * window comparator on rc averages of tia: one average shifted down by a sink and one shifted up
-* by a source, each against vref through a resistor into the gates only, on nfet pairs folded onto
+* by a source, each against the reference port (the replica's level ahead of vref's low-pass) through a resistor into the gates only, on nfet pairs folded onto
 * nfet mirrors with a common-source second stage
 
 .subckt stepdet tia vref step nb en vdd vss
@@ -18,7 +18,7 @@ XCS thigh vss sky130_fd_pr__cap_mim_m3_1 W=38 L=38
 * vref to the gates
 * no current flows here, so vref carries no dc load. Both vgate devices sit on the diode sides of
 * their pairs, because a drain that swings would kick this node through its overlap capacitance
-XRV vref vgate vss sky130_fd_pr__res_high_po W=0.35 L=256 $ 250 kohm, hides the two gates from the replica's low-pass
+XRV vref vgate vss sky130_fd_pr__res_high_po W=0.35 L=256 $ 250 kohm, with the two gates a low-pass of its own on the replica's level
 
 * pfet bias
 * four units, because the comparators' 18 load gates on pl took about 8 us to wake on one
