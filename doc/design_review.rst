@@ -344,3 +344,117 @@ the entry names another run.
      - Cint returns to vdd, the source's own rail; the rest, mostly through tia near 1 GHz, is open
      - ``psrr`` row supply_rejection
      - 8.8 uA before the change; 1.79 to 4.44 uA after it (``.ci/run`` on commit 3d9a948), open
+
+Review of the first adaptive corner and its repair
+--------------------------------------------------
+
+The circuit with the first adaptive cancellation corner was read as netlists and waveforms and run again with
+links outside the sign-off run, and one reviewer then read the repaired plan against the whole design. The
+figures of the failing cases come from the run on commit 3d9a948 and from trials of the rejected fixes. The
+fixes are those of the plan's section Adaptive cancellation corner. The result of each case is that of
+``signoff run signoff/estia.toml`` on the commit named in the README's results, unless the entry names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Result
+   * - R22. The degeneration that sets the tracking corner leaves the OTA's pair at about 17 uS, and every
+       current mismatch on its output side is referred to the input through it, so each state has its own
+       equilibrium. With 12 samples at ss_hot tia moved by -5.3 to 12.8 mV when acquire fell. After the window
+       of a light step the loop settled on the other state's offset (13.7 mV at 200 uA at tt, sample 10, and
+       18.8 mV back in the dark at ss_cold, sample 10), the step detector saw one false edge during data
+       (ss_cold, sample 7), and the loop's own start-up took 5.27 us at ff_cold. Scaling all the OTA's
+       currents between the states put the mirror's gate charge on Cint instead (6 to 9 mV on the control
+       node).
+     - serious
+     - one OTA at one bias in both states, and the state changes only the capacitance that it charges. Cint
+       is split: the acquisition part stays on the control node, and the tracking part joins it through a
+       switch while tracking and is held at the control node's voltage by a follower while acquiring. The
+       follower's offset (at most 0.5 mV sigma) is the only state error, and the tracking loop removes it
+     - ``calibration`` rows state_step, offset_light and offset_dark_return, 12 samples at each corner;
+       ``dcloop_startup`` row loop_startup; ``dcloop_adapt`` rows adapt_data_quiet_mismatch and adapt_steps
+     - RESULT
+   * - R23. Data at 1.25 Gb/s costs 20 to 30 minutes of simulation for each microsecond on the developers'
+       machines. The link record extended by the 72-digit runs, the light step and the 400 uA peak-to-peak data
+       did not finish at tt within an hour, so droop, acquisition and their bit errors were never judged
+     - serious
+     - short benches: ``droop`` from the operating point in tracking at 200 uA, ``link_400`` with the 400 uA
+       peak-to-peak data on the whole circuit and the detector live, and acquisition read from the light
+       step that ``calibration`` already applies
+     - ``droop`` row droop; ``link_400`` row link_400; ``calibration`` row acquisition
+     - RESULT
+   * - R24. The rows loop_startup, ota_slew_down, offset_light and offset_dark_return were met before the
+       adaptive corner and were moved to ``signoff/pending`` by it, and the exchanged-inputs fault could no
+       longer count a catch because its row failed without the fault
+     - serious
+     - a change that fails a met row is not finished, so each of the four rows is met again and its pending
+       row dropped
+     - rows loop_startup, ota_slew_down, offset_light and offset_dark_return; the fault
+       ``ota_inputs_exchanged`` on loop_startup
+     - RESULT
+   * - R25. With one gm in both states the acquisition corner is a fixed multiple of the tracking corner.
+       Raising the slowest acquisition case to 2 MHz takes the fastest from 4.1 to 5.6 and then 7.8 MHz,
+       where the pole of the OTA's mirror near 15 MHz leaves 46 to 52 degrees of margin against 60
+     - serious
+     - a resistor in series with the acquisition part of Cint places a zero near the fast crossover, and the
+       ratio of the two parts is chosen from the measured slowest case
+     - ``loops`` row stability_cancel_fast; ``dcloop_loop`` row acquisition_corner
+     - RESULT
+   * - R26. An output cascode of 7.5 uA split into 40 to 50 units carries about 0.17 uA a unit. In weak
+       inversion each unit's share errs by about 20 % (2.5 mV sigma at tia), and units sized to match in
+       strong inversion have a transit frequency near 7 MHz, a pole inside the acquisition band
+     - serious
+     - not used. The split Cint of R22 is taken instead, and its follower's offset is held to at most 0.5 mV
+       sigma, so that a 3-sigma step of 1.5 mV on the control node is under 1 uA at iin and 0.7 mV at tia
+     - ``calibration`` row state_step
+     - RESULT
+   * - R27. Two operating points show neither a switch's charge nor a follower's offset. An earlier attempt
+       passed its block bench on operating points and then took 5.8 and 6.3 us to start up
+     - serious
+     - the change of state is judged on the whole circuit's transient with mismatch, as the largest move of
+       tia - vref and of the control node after acquire falls, against the level before
+     - ``calibration`` with 12 samples at each of tt, ss_cold, ss_hot and ff_cold
+     - RESULT
+   * - R28. done comes 7.62 us after the release, so the link's 50 uA step 1.8 us later and the calibration's
+       200 uA step fall inside a 2 us la_fast window. The outputs carry 47 to 190 mV until acquisition
+       settles them, the fast correction follows part of it, and the 8 kHz tracking rate then holds 1 to 5 mV
+       at the amplifier's input through the judged periods, against about 7 mV of signal at 15 uA
+       peak-to-peak
+     - serious
+     - the limiting amplifier's correction is held while acquire is high, and la_fast ends no earlier than
+       2 us after acquire last falls
+     - ``calibration`` offsets at lap and lan after the steps, and la_settle_us
+     - open: waits for the limiting amplifier, which is not yet designed, and nothing covers it until then
+   * - R29. Averaged over 0.4 us, a 72-digit run of 400 uA peak-to-peak data reaches about 26 mV and a step
+       from the dark to 50 uA against the tracking loop 18.5 to 20 mV, so no threshold tells them apart, and a
+       window that data opens droops long runs by up to 66 %
+     - serious
+     - the threshold stays below the 50 uA step, and a window opened by 400 uA peak-to-peak data is allowed
+       where the whole circuit, with the detector and the window live, makes no bit error over that data and
+       its 72-digit runs
+     - ``link_400`` row link_400
+     - RESULT
+   * - R30. A window opened only on a rising edge of the detector seen while done was high, so a light step in
+       the last 0.2 to 0.3 us of the search never opened one and was left to the tracking loop
+     - moderate
+     - a step that is high at the pin on edge 189 opens a window on edge 191, as done rises; later rising
+       edges open windows as before
+     - the logic's self-checking testbench, ``logic`` row logic_bench: step held high across done, step high
+       from edges near done, and step low at done
+     - failures 0 in ``signoff sim signoff/estia.toml logic`` on commit a6870d2, and 151 with the logic
+       before the change under the same testbench; sign-off run RESULT
+   * - R31. In 5 of the 48 samples of ``calibration`` in the run on 3d9a948 (tt 10 and 11, ss_cold 10, ff_cold 10
+       and 11), the outputs jumped by about 16 mV some 3 us after each light step while the light stayed
+       constant. The loop's slow return from the acquisition equilibrium to the tracking one carried the
+       averaged error across the detector's threshold, which opened another window and started the return
+       again
+     - serious
+     - one equilibrium for both states (R22), and the windows opened after each light step are counted
+     - ``calibration`` row windows_per_step, exactly one window after each step, 12 samples at every corner
+     - RESULT
