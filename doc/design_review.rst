@@ -129,8 +129,8 @@ another run.
        leave regulation in the dark
      - serious
      - replica at one quarter instead of one eighth, and M3 four times wider in core and replica
-     - ``calibration`` rows pedestal and pedestal_sigma
-     - dark cancellation current at least 17.4 uA (ff_cold, sample 8), sigma 6.9 to 8.9 uA, met; the lowest corner mean (30.5 uA at ff_cold) is 2.3 sigma above the 10 uA floor, which stands in ``signoff/pending`` as pedestal_margin
+     - ``calibration`` rows pedestal, pedestal_sigma and pedestal_margin
+     - dark cancellation current at least 17.4 uA (ff_cold, sample 8), sigma 6.9 to 8.9 uA, met; the lowest corner mean (30.5 uA at ff_cold) is 2.3 sigma above the 10 uA floor (run on commit b080623); the row pedestal_margin now holds each corner's mean less three sigma to that floor: RESULT
    * - R3. M1 has 0.131 V of drain-source voltage and the booster load 0.163 V at ss_cold
      - serious
      - the level shift of R1; iin kept above the input sink's saturation by a new row
@@ -202,9 +202,9 @@ specification, the plan and a description of these changes, ran nothing, and rep
    * - The pedestal covers about 30 mV of core-to-replica difference in one direction only, and 12 samples
        cannot show a 3.5 sigma case
      - moderate
-     - the pedestal's mean and sigma are printed at every corner
-     - ``calibration`` rows pedestal and pedestal_sigma
-     - as R2: the worst corner is 2.3 sigma above the floor, open in ``signoff/pending`` as pedestal_margin
+     - the pedestal's sigma is printed at every corner, and its mean less three sigma is held to the floor
+     - ``calibration`` rows pedestal, pedestal_sigma and pedestal_margin
+     - as R2: the worst corner was 2.3 sigma above the floor; row pedestal_margin RESULT
    * - iin and tia fall at the fast and hot corners, which the plan checks only at ss_cold
      - moderate
      - the input node has its own row at every corner; the crossings were run
@@ -351,9 +351,9 @@ Review of the first adaptive corner and its repair
 The circuit with the first adaptive cancellation corner was read as netlists and waveforms and run again with
 links outside the sign-off run, and one reviewer then read the repaired plan against the whole design. The
 figures of the failing cases come from the run on commit 3d9a948 and from trials of the rejected fixes. The
-fixes are those of the plan's section Adaptive cancellation corner. The result of each case is that of
-``signoff run signoff/estia.toml`` on the commit named in the README's results, unless the entry names another
-run.
+fixes are those of the section "Adaptive cancellation corner" of the Estia architecture. The result of each case
+is that of ``signoff run signoff/estia.toml`` on the commit named in the README's results, unless the entry
+names another run.
 
 .. list-table::
    :header-rows: 1
