@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout link link_segments test pytest signoff crossings plots characteristics ber_curve linearity spectrum calibration_sweep clean
+.PHONY: all cosim layout link droop link_400 test pytest signoff crossings plots characteristics ber_curve linearity spectrum calibration_sweep clean
 
 all: link
 
@@ -23,10 +23,13 @@ layout:
 link: cosim layout
 	signoff sim signoff/estia.toml link --corner tt --samples 0
 
-# the record past the judged periods (72-digit runs, light step, 400 uA data), over an hour a corner
-SEGMENTS_CORNER ?= tt
-link_segments: cosim layout
-	signoff sim signoff/segments/segments.toml link_segments --corner $(SEGMENTS_CORNER) --samples 0
+# the testbenches of the 72-digit runs, at one corner while designing
+CORNER ?= tt
+droop: cosim layout
+	signoff sim signoff/estia.toml droop --corner $(CORNER) --samples 0 --out build/sim/droop_$(CORNER)
+
+link_400: cosim layout
+	signoff sim signoff/estia.toml link_400 --corner $(CORNER) --samples 0 --out build/sim/link_400_$(CORNER)
 
 # the spec folder of a signoff run, or signoff sim folders
 RECORDS ?= build/signoff/estia/spec

@@ -10,7 +10,7 @@ rlight light 0 1k
 
 .control
 save v(outp) v(outn) v(rst_n) v(xdut.strobe) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(light)
-save v(xdut.xdcloop.out) @r.xdut.xdcloop.xrs.rbody[i]
+save v(xdut.tia) v(xdut.vref) v(xdut.xdcloop.out) v(xdut.acquire) @r.xdut.xdcloop.xrs.rbody[i]
 .options reltol=1e-4
 tran 2n 17.5u
 let icancel = @r.xdut.xdcloop.xrs.rbody[i]*1e6
@@ -30,8 +30,12 @@ let trim3 = v(trim3)
 let trim4 = v(trim4)
 let trim5 = v(trim5)
 let light = v(light)
+let tia = v(xdut.tia)
+let vref = v(xdut.vref)
+let control = v(xdut.xdcloop.out)
+let acquire = v(xdut.acquire)
 set wr_singlescale
 set wr_vecnames
-wrdata calibration.txt vdiff rst_n strobe done trim0 trim1 trim2 trim3 trim4 trim5 light
+wrdata calibration.txt vdiff rst_n strobe done trim0 trim1 trim2 trim3 trim4 trim5 light tia vref control acquire
 .endc
 .end

@@ -23,7 +23,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import calibration, eye  # noqa: E402
-from model.prbs import LinkStimulus  # noqa: E402
+from model.prbs import DROOP, LinkStimulus  # noqa: E402
+from model.runs import run_eyes  # noqa: E402
 from model.records import RecordError, crossings, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -332,46 +333,54 @@ def plot_eye(folders, commit, stimulus=LinkStimulus(), **_):
                           f"{samples_text(runs)}, {netlist_source(runs)}, commit {commit}")
 
 
-def plot_droop(folders, commit, stimulus=LinkStimulus(), **_):
-    """The two run segments at 200 uA against time at the corner of the worst droop there, and beside them the
-    eyes of the worse run and of the PRBS7 period before them, at the sampling phase of the PRBS7 eye."""
-    runs = bench_runs(folders, "link_segments")
-    records = {run: eye.read_record(run.path / "link.txt") for run in runs}
-    results = {run: eye.measure_segments(*record, stimulus) for run, record in records.items()}
-    def droop(run):
-        return max(results[run][name].droop_pct for name in ("ones_200", "zeros_200"))
+def read_droop(run):
+    return read_table(run.path / "droop.txt", ("time", "vdiff"))
 
-    worst = max(results, key=droop)
-    segments = {segment.name: segment for segment in stimulus.segments()}
-    worse = max(("ones_200", "zeros_200"), key=lambda name: results[worst][name].droop_pct)
-    runs_high, prbs_high, last = segments[worse], segments["prbs_200"], segments["zeros_200"]
-    result = results[worst][worse]
-    time, voltage = records[worst]
+
+def worst_droop(droops):
+    """The run with the largest droop, from a mapping of runs to droops in %."""
+    if not droops:
+        raise RecordError("no droop runs")
+    return max(droops, key=droops.get)
+
+
+def plot_droop(folders, commit, stimulus=DROOP, **_):
+    """The data of the droop testbench against time at the corner of the worst droop, and beside it the eyes of
+    the PRBS7 period and of the runs with the PRBS7 after them, at the sampling phase of the period's eye."""
+    runs = bench_runs(folders, "droop")
+    records = {run: read_droop(run) for run in runs}
+    results = {run: run_eyes(table["time"], table["vdiff"], stimulus) for run, table in records.items()}
+    worst = worst_droop({run: result["droop_pct"] for run, result in results.items()})
+    result, table = results[worst], records[worst]
+    time, voltage = table["time"], table["vdiff"]
+    segments = stimulus.segments()
+    first, last = segments[0], segments[-1]
 
     figure, (trace, folded) = plt.subplots(1, 2, figsize=SIZE_IN, dpi=DPI, sharey=True,
                                            gridspec_kw={"width_ratios": (2, 1)})
-    inside = (time >= prbs_high.start_s) & (time <= last.end_s + 2e-9)
-    trace.plot((time[inside] - prbs_high.start_s) * 1e9, voltage[inside] * 1e3, color=COLORS[worst.corner],
+    inside = (time >= first.start_s) & (time <= last.end_s + 2e-9)
+    trace.plot((time[inside] - first.start_s) * 1e9, voltage[inside] * 1e3, color=COLORS[worst.corner],
                linewidth=0.5)
-    instants = prbs_high.start_s + result.delay_s + np.arange(round((last.end_s - prbs_high.start_s) /
-                                                                     prbs_high.unit_interval_s)) * prbs_high.unit_interval_s
-    trace.plot((instants - prbs_high.start_s) * 1e9, np.interp(instants, time, voltage) * 1e3, ".", markersize=1.5,
-               color="0.2")
-    trace.set_xlabel(f"time from {prbs_high.start_s * 1e6:.4g} us (ns)")
+    for segment in segments:
+        instants = segment.start_s + result["delay_s"] + np.arange(len(segment.bits)) * segment.unit_interval_s
+        trace.plot((instants - first.start_s) * 1e9, np.interp(instants, time, voltage) * 1e3, ".",
+                   markersize=1.5, color="0.2")
+    trace.set_xlabel(f"time from {first.start_s * 1e9:.4g} ns (ns)")
     trace.set_ylabel("vdiff (mV)")
-    trace.set_title(f"PRBS7, then 72 ones and 72 zeros at 200 uA, {worst.corner}", fontsize=9)
+    trace.set_title(f"PRBS7, 72 ones, PRBS7, 72 zeros, PRBS7 at 200 uA, {worst.corner}", fontsize=9)
     trace.grid(True, linewidth=0.3)
 
-    for segment, color in ((prbs_high, "0.55"), (runs_high, COLORS[worst.corner])):
-        offsets, traces = fold_segment(time, voltage, result.delay_s, segment)
+    for segment in segments:
+        offsets, traces = fold_segment(time, voltage, result["delay_s"], segment)
         lines = [np.column_stack((offsets * 1e12, row * 1e3)) for row in traces]
+        color = COLORS[worst.corner] if segment.reference else "0.55"
         folded.add_collection(LineCollection(lines, colors=color, linewidths=0.4, alpha=0.35))
-    reference = results[worst]["prbs_200"].opening_v
     folded.set_xlim(-stimulus.unit_interval_s * 1e12, stimulus.unit_interval_s * 1e12)
-    folded.set_title(f"eyes: PRBS7 {reference * 1e3:.1f} mV (grey), runs {result.opening_v * 1e3:.1f} mV", fontsize=8)
+    folded.set_title(f"eyes: PRBS7 {result['reference_v'] * 1e3:.1f} mV (grey), all {result['opening_v'] * 1e3:.1f} mV",
+                     fontsize=8)
     folded.set_xlabel("time from sampling instant (ps)")
     folded.grid(True, linewidth=0.3)
-    return finish(figure, f"link_segments bench, droop {result.droop_pct:.1f} % at {worst.corner}, the worst of "
+    return finish(figure, f"droop bench, droop {result['droop_pct']:.1f} % at {worst.corner}, the worst of "
                           f"{corners_text(runs)}, {samples_text(runs)}, {netlist_source(runs)}, commit {commit}")
 
 

@@ -94,91 +94,12 @@ def test_short_record_is_rejected():
         eye.measure(time[keep], voltage[keep])
 
 
-def link_waveform(weak=None, settle_tau=0.1e-6, hold=None, flips=(), delay=1.3e-9, step=20e-12):
-    """Differential output of a linear receiver over every segment: 0.4 mV per uA of swing around each
-    average, 100 ps transitions, and during the hold a 50 mV error that decays with settle_tau. weak maps a
-    segment's name to the one bit (by index) that reaches only half its level, flips lists bits sent inverted."""
-    weak = weak or {}
-    time = np.arange(STIMULUS.settling_start_s, STIMULUS.end_s + 10e-9, step)
-    corners_t, corners_v = [STIMULUS.settling_start_s], [0.0]
-    for segment in STIMULUS.segments():
-        for index, bit in enumerate(segment.bits):
-            level = (bit - 0.5) * segment.peak_to_peak_a * 0.8e3
-            if weak.get(segment.name) == index:
-                level /= 2
-            if (segment.name, index) in flips:
-                level = -level
-            edge = segment.start_s + index * segment.unit_interval_s + delay
-            corners_t += [edge, edge + 100e-12]
-            corners_v += [corners_v[-1], level]
-        corners_t += [segment.end_s + delay, segment.end_s + delay + 100e-12]
-        corners_v += [corners_v[-1], 0.0]
-    voltage = np.interp(time, corners_t, corners_v)
-    inside = (time >= STIMULUS.step_s) & (time < STIMULUS.hold_end_s)
-    since = time[inside] - STIMULUS.step_s
-    voltage[inside] = hold(since) if hold else 0.050 * np.exp(-since / settle_tau)
-    return time, voltage
-
-
-
-
-def test_clean_link_has_no_droop_and_acquires_on_the_decay():
-    figures = eye.figures(*link_waveform())
-    assert figures["droop_pct"] == pytest.approx(0, abs=0.5)
-    assert figures["errors_all"] == 0
-    assert figures["acquisition_us"] == pytest.approx(0.1 * np.log(25), abs=0.005)
-    assert figures["eye_ones_200_mv"] == pytest.approx(80, abs=0.5)
-
-
-@pytest.mark.parametrize("first, second", [("ones_50", "zeros_200"), ("zeros_200", "ones_50")])
-def test_worst_droop_is_taken_in_either_segment(first, second):
-    figures = eye.figures(*link_waveform(weak={first: 71}))
-    assert figures[f"droop_{first}_pct"] == pytest.approx(25, abs=1)
-    assert figures[f"droop_{second}_pct"] == pytest.approx(0, abs=1)
-    assert figures["droop_pct"] == pytest.approx(25, abs=1)
-
-
-def test_error_after_the_judged_periods_counts_only_in_errors_all():
-    figures = eye.figures(*link_waveform(flips=[("large_400", 10)]))
-    assert figures["errors"] == 0
-    assert figures["errors_large_400"] == 1
-    assert figures["errors_all"] == 1
-
-
-@pytest.mark.parametrize("tau", [0.1e-6, 0.15e-6])
-def test_acquisition_is_where_the_decay_falls_under_2_mv(tau):
-    figures = eye.figures(*link_waveform(settle_tau=tau))
-    assert figures["acquisition_us"] == pytest.approx(tau * 1e6 * np.log(25), abs=0.005)
-
-
-def test_level_still_moving_gives_the_whole_hold():
-    figures = eye.figures(*link_waveform(hold=lambda since: 0.020 * since / 1.2e-6))
-    assert figures["acquisition_us"] == pytest.approx(1.202, abs=1e-3)
-
-
 def test_command_prints_the_judged_figures_alone(tmp_path, capsys):
     path = write(tmp_path / "link.txt", *waveform(nrz(0.040)))
     assert eye.main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["eye_mv"]) == pytest.approx(80, abs=0.5)
     assert printed["errors"] == "0"
-    assert "droop_pct" not in printed
-
-
-def test_command_prints_the_segments_figures(tmp_path, capsys):
-    path = write(tmp_path / "link.txt", *link_waveform())
-    assert eye.main([str(path), "--segments"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["eye_mv"]) == pytest.approx(80, abs=0.5)
-    assert printed["errors"] == "0"
-    assert printed["errors_all"] == "0"
-    assert float(printed["droop_pct"]) == pytest.approx(0, abs=1)
-    assert float(printed["eye_large_400_mv"]) == pytest.approx(320, abs=2)
-
-
-def test_judged_record_alone_is_too_short_for_the_segments(tmp_path):
-    path = write(tmp_path / "link.txt", *waveform(nrz(0.040)))
-    assert eye.main([str(path), "--segments"]) == 1
 
 
 def test_missing_record_fails(tmp_path):

@@ -319,3 +319,53 @@ def test_main_fails_on_an_empty_run_and_writes_nothing(tmp_path, capsys):
     assert list((tmp_path / "out").iterdir()) == []
     errors = capsys.readouterr().err
     assert all(f"Error: {name}:" in errors for name in plots.PLOTS)
+
+
+# droop
+
+def droop_record(share):
+    """A square record of the droop stimulus, 40 mV a side, whose last one of the run of ones reaches share of
+    its level."""
+    stimulus = plots.DROOP
+    time = np.concatenate((np.arange(0, stimulus.data_start_s, 1e-9),
+                           np.arange(stimulus.data_start_s, stimulus.end_s + 10e-9, 20e-12)))
+    voltage = np.zeros_like(time)
+    for segment in stimulus.segments():
+        for index, bit in enumerate(segment.bits):
+            level = (0.04 if bit else -0.04) * (share if (segment.name, index) == ("ones", 71) else 1.0)
+            start = segment.start_s + 0.3e-9 + index * segment.unit_interval_s
+            voltage[(time >= start) & (time < start + segment.unit_interval_s)] = level
+    return time, voltage
+
+
+@pytest.mark.parametrize("shares", [{"tt": 1.0, "ss_hot": 0.5, "ff_cold": 0.8},
+                                    {"tt": 0.6, "ss_hot": 0.9, "ff_cold": 1.0}])
+def test_droop_plot_shows_the_worst_corner(tmp_path, shares):
+    for corner, share in shares.items():
+        run = make_run(tmp_path, "droop", corner)
+        time, voltage = droop_record(share)
+        rows = "".join(f" {moment:.10e} {value:.6e}\n" for moment, value in zip(time, voltage))
+        write(run.path / "droop.txt", " time vdiff\n" + rows)
+        write(run.path / "cells.spice", "* core, extracted by Magic\n")
+    figure = plots.plot_droop([tmp_path], "0000000")
+    worst = min(shares, key=shares.get)
+    droop = 50 * (1 - shares[worst])
+    footnote = " ".join(text.get_text() for text in figure.texts)
+    assert footnote.startswith(f"droop bench, droop {droop:.1f} % at {worst},")
+    assert f"all {80 - 40 * (1 - shares[worst]):.1f} mV" in figure.axes[1].get_title()
+    plots.plt.close(figure)
+
+
+def test_worst_droop_in_both_orders():
+    assert plots.worst_droop({"tt": 2.0, "ff_cold": 5.0}) == "ff_cold"
+    assert plots.worst_droop({"ff_cold": 5.0, "tt": 2.0}) == "ff_cold"
+    assert plots.worst_droop({"tt": 5.0, "ff_cold": 2.0}) == "tt"
+    with pytest.raises(RecordError):
+        plots.worst_droop({})
+
+
+def test_droop_plot_without_droop_runs_fails(tmp_path):
+    run = make_run(tmp_path, "link", "tt")
+    write(run.path / "link.txt", " time vdiff\n 0 0\n 1e-9 0\n")
+    with pytest.raises(RecordError, match="no droop runs"):
+        plots.plot_droop([tmp_path], "0000000")

@@ -15,18 +15,19 @@ def test_prbs7_has_period_127_and_64_ones():
     assert len({tuple(bits[index:index + 7]) for index in range(127)}) == 127
 
 
-def test_photocurrent_levels_and_edges():
-    stimulus = prbs.LinkStimulus()
+@pytest.mark.parametrize("stimulus, currents", [(prbs.LinkStimulus(), {0, 50, 100}),
+                                                (prbs.DROOP, {150, 200, 250}),
+                                                (prbs.LINK_400, {0, 200, 400})])
+def test_photocurrent_levels_and_edges(stimulus, currents):
     points = stimulus.breakpoints()
-    currents = {round(current * 1e6, 6) for _, current in points}
-    assert currents == {0.0, 50.0, 100.0, 150.0, 200.0, 250.0, 400.0}
+    assert {round(current * 1e6, 6) for _, current in points} == currents
     times = [time for time, _ in points]
     assert all(later >= earlier for earlier, later in zip(times, times[1:]))
 
 
-@pytest.mark.parametrize("path, extended", [(prbs.STIMULUS_FILE, False), (prbs.SEGMENTS_FILE, True)])
-def test_committed_stimulus_is_current(path, extended):
-    assert path.read_text() == prbs.stimulus_text(prbs.LinkStimulus(extended=extended))
+@pytest.mark.parametrize("path", prbs.STIMULI)
+def test_committed_stimulus_is_current(path):
+    assert path.read_text() == prbs.stimulus_text(prbs.STIMULI[path])
 
 
 def written_points(text):
@@ -39,17 +40,17 @@ def shortest_edge(points):
     return min(later[0] - earlier[0] for earlier, later in zip(points, points[1:]) if later[1] != earlier[1])
 
 
-@pytest.mark.parametrize("path, extended", [(prbs.STIMULUS_FILE, False), (prbs.SEGMENTS_FILE, True)])
-def test_written_stimulus_keeps_every_edge_at_80_ps(path, extended):
+@pytest.mark.parametrize("path", prbs.STIMULI)
+def test_written_stimulus_keeps_every_edge_at_80_ps(path):
     points = written_points(path.read_text())
     times = [time for time, _ in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert shortest_edge(points) >= 80e-12 * (1 - 1e-6)
-    assert len(points) == len(prbs.LinkStimulus(extended=extended).breakpoints())
+    assert len(points) == len(prbs.STIMULI[path].breakpoints())
 
 
 def test_judged_stimulus_ends_at_the_average_after_its_periods():
-    stimulus = prbs.LinkStimulus(extended=False)
+    stimulus = prbs.LinkStimulus()
     points = stimulus.breakpoints()
     assert [segment.name for segment in stimulus.segments()] == ["settling", "judged"]
     assert points[-1][1] == stimulus.average_a
@@ -74,24 +75,64 @@ def test_settling_period_comes_before_the_judged_data():
     assert np.array_equal(levels[0], [settled.current(bit) for bit in settled.bits])
 
 
-def test_segments_follow_each_other_and_carry_their_runs():
-    stimulus = prbs.LinkStimulus()
+def bit_levels(stimulus):
+    """The current at the middle of every bit of every segment, read back from the breakpoints."""
+    segments = stimulus.segments()
+    centres = np.concatenate([segment.start_s + (np.arange(len(segment.bits)) + 0.5) * segment.unit_interval_s
+                              for segment in segments])
+    return np.interp(centres, *zip(*stimulus.breakpoints())), np.concatenate([segment.bits for segment in segments])
+
+
+def longest_runs(bits):
+    """Length of the longest run of ones and of zeros."""
+    longest, count = {0: 0, 1: 0}, 0
+    for index, bit in enumerate(bits):
+        count = count + 1 if index and bits[index - 1] == bit else 1
+        longest[bit] = max(longest[bit], count)
+    return longest[1], longest[0]
+
+
+def test_longest_runs_known_answer():
+    assert longest_runs([1, 1, 0, 0, 0, 1]) == (2, 3)
+    assert longest_runs([0, 1, 1, 1, 0]) == (3, 1)
+
+
+@pytest.mark.parametrize("stimulus", [prbs.DROOP, prbs.LINK_400])
+def test_run_stimulus_holds_a_period_and_one_run_of_72_of_each_digit(stimulus):
     segments = {segment.name: segment for segment in stimulus.segments()}
-    assert segments["judged"].start_s == stimulus.data_start_s
-    assert segments["ones_50"].start_s == pytest.approx(stimulus.data_end_s, abs=1e-15)
-    assert segments["prbs_200"].start_s == pytest.approx(stimulus.step_s + 2e-9 + 1.2e-6, abs=1e-15)
-    for average in (50, 200):
-        ones, zeros = ("".join(map(str, segments[f"{kind}_{average}"].bits)) for kind in ("ones", "zeros"))
-        assert ones.startswith("1" * 72) and ones[72] == "0" and "0" * 72 not in ones
-        assert zeros.startswith("0" * 72) and zeros[72] == "1" and "1" * 72 not in zeros
-        assert ones.endswith("1") and "1" * 73 not in ones + zeros
-    assert segments["large_400"].peak_to_peak_a == 400e-6
-    assert {segments[name].average_a for name in ("prbs_200", "ones_200", "zeros_200", "large_400")} == {200e-6}
+    assert list(segments) == ["prbs", "ones", "zeros"]
+    reference = np.array(segments["prbs"].bits)
+    assert len(reference) == 127 and reference.sum() == 64
+    assert len({tuple(np.roll(reference, -index)[:7]) for index in range(127)}) == 127
+    levels, bits = bit_levels(stimulus)
+    assert longest_runs(bits) == (72, 72)
+    assert segments["ones"].bits[:73] == (1,) * 72 + (0,)
+    assert segments["zeros"].bits[:73] == (0,) * 72 + (1,)
+    assert bits[126] == 0 and bits[127 + 72 + stimulus.after_bits - 1] == 1
+    assert levels == pytest.approx([stimulus.average_a + (bit - 0.5) * stimulus.peak_to_peak_a for bit in bits])
+    assert all(segment.reference == "prbs" for segment in (segments["ones"], segments["zeros"]))
 
 
-def test_step_is_a_2_ns_ramp_to_200_ua_held_without_data():
-    stimulus = prbs.LinkStimulus()
-    times, currents = map(np.array, zip(*stimulus.breakpoints()))
-    inside = (times > stimulus.step_s - 1e-12) & (times < stimulus.hold_end_s - stimulus.edge_s)
-    assert list(currents[inside]) == [50e-6, 200e-6]
-    assert np.diff(times[inside])[0] == pytest.approx(2e-9, rel=1e-6)
+def test_droop_stimulus_starts_at_200_ua_and_stays_under_0_3_us():
+    points = prbs.DROOP.breakpoints()
+    assert points[0] == (0.0, 200e-6)
+    first_change = next(time for time, current in points if current != 200e-6)
+    assert first_change > 25e-9
+    assert prbs.DROOP.end_s - prbs.DROOP.data_start_s < 0.3e-6
+    assert points[-1][1] == 200e-6
+
+
+def test_link_400_steps_from_the_dark_and_sends_under_0_4_us():
+    stimulus = prbs.LINK_400
+    points = stimulus.breakpoints()
+    assert points[:3] == [(0.0, 0.0), (9.5e-6, 0.0), (9.502e-6, 200e-6)]
+    assert stimulus.data_start_s - stimulus.light_on_s == pytest.approx(1.5e-6)
+    assert stimulus.end_s - stimulus.data_start_s < 0.4e-6
+    assert {round(current * 1e6) for _, current in points[3:]} == {0, 200, 400}
+
+
+def test_data_before_the_step_fails():
+    early = prbs.RunStimulus("early", data_start_s=9.501e-6, average_a=200e-6, peak_to_peak_a=400e-6,
+                             after_bits=100, light_on_s=9.5e-6)
+    with pytest.raises(ValueError):
+        early.breakpoints()
