@@ -121,3 +121,37 @@ def test_garbled_record_fails(tmp_path, text):
     with pytest.raises(RecordError):
         eye.read_record(path)
     assert eye.main([str(path)]) == 1
+
+
+def square_segments(time, segments, levels, delay=0.5e-9):
+    voltage = np.zeros_like(time)
+    for segment in segments:
+        for index, bit in enumerate(segment.bits):
+            start = segment.start_s + delay + index * segment.unit_interval_s
+            voltage[(time >= start) & (time < start + segment.unit_interval_s)] = levels[segment.name][bit]
+    return voltage
+
+
+def test_segments_take_their_reference_phase_and_pool():
+    from model.prbs import DROOP
+    segments = DROOP.segments()
+    time = np.arange(0, DROOP.end_s + 10e-9, 10e-12)
+    levels = {"prbs": (-0.04, 0.04), "ones": (-0.04, 0.03), "zeros": (-0.02, 0.04)}
+    results = eye.measure_segments(time, square_segments(time, segments, levels), segments)
+    assert {result.delay_s for result in results.values()} == {results["prbs"].delay_s}
+    assert 0.5e-9 < results["prbs"].delay_s < 1.3e-9
+    assert eye.pooled([results["prbs"]]) == (pytest.approx(0.08), 0)
+    assert eye.pooled([results["prbs"], results["ones"]])[0] == pytest.approx(0.07)
+    assert eye.pooled([results["zeros"], results["ones"]])[0] == pytest.approx(0.05)
+
+
+def test_segments_with_a_missing_reference_or_record_fail():
+    from model.prbs import DROOP
+    segments = DROOP.segments()
+    time = np.arange(0, DROOP.end_s + 10e-9, 10e-12)
+    voltage = square_segments(time, segments, {name: (-0.04, 0.04) for name in ("prbs", "ones", "zeros")})
+    with pytest.raises(RecordError, match="refers"):
+        eye.measure_segments(time, voltage, segments[1:])
+    keep = time < DROOP.end_s
+    with pytest.raises(RecordError):
+        eye.measure_segments(time[keep], voltage[keep], segments)
