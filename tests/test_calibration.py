@@ -181,10 +181,23 @@ def test_acquire_falling_after_the_first_strobe_fails():
         calibration.measure(table, SUPPLY)
 
 
-def test_state_after_each_light_window_is_printed():
-    figures = calibration.measure(record(0.01, 0.001, 0.001)[0], SUPPLY)
-    for name in ("state_step_light_mv", "control_step_light_mv", "state_step_dark_mv", "control_step_dark_mv"):
-        assert figures[name] == pytest.approx(0, abs=0.01)
+@pytest.mark.parametrize("moved, still", [("light", "dark"), ("dark", "light")])
+def test_state_after_each_light_window_is_printed(moved, still):
+    table, _ = record(0.01, 0.001, 0.001)
+    closes = (9.5e-6 if moved == "light" else 13.5e-6) + WINDOW_DELAY + WINDOW
+    table["tia"][table["time"] > closes + 0.1e-6] += 0.0013
+    table["control"][table["time"] > closes + 0.1e-6] -= 0.004
+    figures = calibration.measure(table, SUPPLY)
+    assert figures[f"state_step_{moved}_mv"] == pytest.approx(1.3, abs=0.01)
+    assert figures[f"control_step_{moved}_mv"] == pytest.approx(4, abs=0.01)
+    assert figures[f"state_step_{still}_mv"] == pytest.approx(0, abs=0.01)
+    assert figures[f"control_step_{still}_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_no_window_prints_no_state_after_it():
+    figures = calibration.measure(record(0.01, 0.001, 0.001, windows=(0, 1))[0], SUPPLY)
+    assert "state_step_light_mv" not in figures
+    assert "state_step_dark_mv" in figures
 
 
 # windows
