@@ -367,7 +367,7 @@ def plot_droop(folders, commit, stimulus=DROOP, **_):
                    markersize=1.5, color="0.2")
     trace.set_xlabel(f"time from {first.start_s * 1e9:.4g} ns (ns)")
     trace.set_ylabel("vdiff (mV)")
-    trace.set_title(f"PRBS7, 72 ones, PRBS7, 72 zeros, PRBS7 at 200 uA, {worst.corner}", fontsize=9)
+    trace.set_title(f"PRBS7 with 72 ones and 72 zeros at 200 uA, {worst.corner}", fontsize=9)
     trace.grid(True, linewidth=0.3)
 
     for segment in segments:
@@ -376,9 +376,9 @@ def plot_droop(folders, commit, stimulus=DROOP, **_):
         color = COLORS[worst.corner] if segment.reference else "0.55"
         folded.add_collection(LineCollection(lines, colors=color, linewidths=0.4, alpha=0.35))
     folded.set_xlim(-stimulus.unit_interval_s * 1e12, stimulus.unit_interval_s * 1e12)
-    folded.set_title(f"eyes: PRBS7 {result['reference_v'] * 1e3:.1f} mV (grey), all {result['opening_v'] * 1e3:.1f} mV",
+    folded.set_title(f"PRBS7 {result['reference_v'] * 1e3:.1f} mV (grey)\nall {result['opening_v'] * 1e3:.1f} mV",
                      fontsize=8)
-    folded.set_xlabel("time from sampling instant (ps)")
+    folded.set_xlabel("from sampling instant (ps)")
     folded.grid(True, linewidth=0.3)
     return finish(figure, f"droop bench, droop {result['droop_pct']:.1f} % at {worst.corner}, the worst of "
                           f"{corners_text(runs)}, {samples_text(runs)}, {netlist_source(runs)}, commit {commit}")

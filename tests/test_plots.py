@@ -352,7 +352,7 @@ def test_droop_plot_shows_the_worst_corner(tmp_path, shares):
     droop = 50 * (1 - shares[worst])
     footnote = " ".join(text.get_text() for text in figure.texts)
     assert footnote.startswith(f"droop bench, droop {droop:.1f} % at {worst},")
-    assert f"all {80 - 40 * (1 - shares[worst]):.1f} mV" in figure.axes[1].get_title()
+    assert figure.axes[1].get_title().endswith(f"all {80 - 40 * (1 - shares[worst]):.1f} mV")
     plots.plt.close(figure)
 
 
