@@ -282,9 +282,9 @@ the entry names another run.
    * - R12. The cancellation corner rises with the light to about 1.3 MHz at ff_cold and 200 uA, and 72
        identical digits close the eye from 78 to 55 mV there
      - serious
-     - the loop tracks at 50 to 200 kHz with a 117 kohm degeneration on its OTA's pair, which a switch shorts
-       while acquire is high for a corner of a few MHz
-     - ``dcloop_loop`` rows tracking_corner and acquisition_corner; ``link_segments`` row droop
+     - the loop tracks at 50 to 200 kHz, and while acquire is high it charges only the acquisition part of a
+       split Cint for a corner of a few MHz (R22); the first cut degenerated the OTA's pair instead
+     - ``dcloop_loop`` rows tracking_corner and acquisition_corner; ``droop`` rows droop and droop_errors
      - tracking 52.6 to 195 kHz, met; acquisition 1.46 MHz at ss_hot in the dark, open; droop not yet measured (``link_segments`` not finished) (``.ci/run`` on commit 3d9a948)
    * - R13. The output common mode is 1.030 V at ss_hot and 200 uA against its 1.0 V floor
      - moderate
@@ -301,7 +301,7 @@ the entry names another run.
      - moderate
      - the light that arrives after calibration opens an acquisition window, which settles it before the
        judged periods
-     - ``link`` figure wander_mv; ``link_segments`` row acquisition
+     - ``link`` figure wander_mv; ``calibration`` row acquisition
      - judged periods within 0.84 mV at tt (``.ci/run`` on commit 3d9a948); acquisition not yet measured
    * - R16. An offset loop of a limiting amplifier closed through a 100 kHz low-pass acts as a 3 to 10 MHz
        high-pass
@@ -319,8 +319,8 @@ the entry names another run.
      - serious
      - the step detector compares a 0.4 us average of tia with the replica's level in both directions, and the logic opens
        a timed window of 12 cycles on each rising edge of its output after done
-     - ``dcloop_adapt`` rows adapt_data_quiet and adapt_steps; ``link_segments`` rows droop, acquisition and
-       function_all
+     - ``dcloop_adapt`` rows adapt_data_quiet and adapt_steps; ``droop``, ``link_400`` and ``calibration``
+       row acquisition
      - no edge during data and every step caught at the four corners; one edge during data at ss_cold sample 7, open (``.ci/run`` on commit 3d9a948)
    * - R19. A loop slowed to 200 kHz at its fastest case leaves about 36 kHz at ss_hot in the dark, so start-up
        would take about 10 us
@@ -333,9 +333,8 @@ the entry names another run.
        50 minutes
      - moderate
      - the locked rows are judged once and the step detector's mismatch runs are held to two corners; the
-       72-digit runs, the light step and the 400 uA data were put in the link stimulus after the judged
-       periods, but that record ran past an hour a corner, so it is the make target ``link_segments``
-       outside the sign-off run
+       72-digit runs and the 400 uA data are the short testbenches ``droop`` and ``link_400``, and the
+       acquisition is read from ``calibration`` (R23), after an extended link record ran past an hour a corner
      - ``.ci/run`` time in the README
      - see the README's CI time
    * - R21. Ripple on the supply enters iin through the cancellation source, whose gate sat on Cint to vss,
