@@ -103,6 +103,7 @@ test in Icarus Verilog, and `flow` runs the stock OpenROAD flow on the search lo
 |---|---|
 | `make` | the link testbench at tt: eye, bit errors, supply power and calibrated code |
 | `make layout` | draws the core into `build/gds/core.gds` and writes `doc/core_layout.png` |
+| `make droop`, `make link_400` | the 72-digit runs from the tracking operating point, and the 400 uA data after a light step, at `CORNER` (default tt) |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges (`doc/crossings.rst`) |
 | `make ber_curve`, `linearity`, `spectrum`, `calibration_sweep` | the model's long records at tt, into `build/records/` (`doc/model_records.rst`) |
 | `make characteristics` | the datasheet's tables from the last sign-off run of `estia.toml` (`RUN_COMMIT` names its commit) |
