@@ -1,7 +1,7 @@
 dcloop ota open loop: dc gain, gm and output range
 .include ../cells/dcloop.spice
 
-.param vcm=1.05 vsrc=0.45 vtarget=1.0 cint=46.3p
+.param vcm=1.05 vsrc=0.45 vtarget=1.0 cint=47p
 .csparam cint={cint}
 
 * bias lines as made by the bias block

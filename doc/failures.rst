@@ -394,6 +394,57 @@ The extended link testbench ran past its time-out
     because PRBS7 holds almost no energy near the tracking corner, the 400 uA data was cut to one period, and
     the testbench may run for 100 minutes.
 
+A pfet follower could not reach the control node's range
+    The control node sits at 0.26 V at ss_cold and 200 uA and at 1.37 V at ff_cold in the dark, and a long
+    pfet_01v8 needs about 1.07 to 1.19 V of source-gate voltage at 20 uA, so the first follower (a pfet pair)
+    was off at tt in the dark (``dcloop_loop`` on a working copy before commit b77f1e3), and an nfet pair
+    alone is off below about 0.5 V. The follower is now rail to rail: an lvt pair, its body tied to its tail,
+    folded into pfet sources, and a pfet pair in its own well folded into the sinks of one mirror.
+
+A small join switch split the tracking capacitance from the loop
+    With the join switch at W=1 its resistance of tens of kohm cut the tracking part off above about 1 MHz,
+    so the transimpedance dipped again and ``dcloop_loop`` read a tracking corner of 5.5 MHz at ss_hot and
+    50 uA (working copy before commit b77f1e3). At W=20 the dip was gone, but the gate's edge reaches out
+    before the tracking part does and moved tia by up to 10 mV when acquire fell (next note). W=4 is the
+    compromise.
+
+A trickle start-up left the tail reference 6 us late
+    The constant-gm reference started from a trickle of about 0.1 uA from nb and reached its level 6 us after
+    en rose, so ``dcloop_startup`` gave 13 to 15 us at tt (working copy after commit b77f1e3). An lvt
+    detector on the reference's diode now pulls the pfet diode on until the reference is up, which takes
+    under 1 us.
+
+The pfet half of the follower had a simple mirror and a 14 mV offset
+    Its mirror's diode sat at 0.7 V and its output at 0.27 V at ss_cold and 200 uA, so the follower held the
+    tracking part 14 mV above out, and ``dcloop_startup`` gave 7.75 us there (working copy after commit
+    b77f1e3). Folding the pfet pair into the nfet mirror's sinks brought it to 3.7 mV, and a wide-swing
+    mirror in weak inversion, whose cascode gate is fixed, to under 0.7 mV (commit 989ff54).
+
+The follower slewed at 0.5 V/us and lagged the start at ff_cold
+    With 30 uA folding sources the tracking part reached out only at the end of the acquire window in the
+    dark at ff_cold, and ``dcloop_startup`` gave 6.18 us (working copy after commit b77f1e3). The folding
+    sources now carry 150 uA and the lvt tail about 125 uA at tt.
+
+The follower's gates cost the acquisition state its phase margin
+    The follower's bandwidth on the tracking part is about 1 to 3 MHz, so near the fast crossover its gates
+    stop being bootstrapped and out sees their capacitance grow with frequency. ``loops`` gave 59.3 degrees at
+    ss_hot and 200 uA (commit 989ff54 with an 8.6 kohm reference resistor). 20 kohm in series with the
+    follower's gates gave at least 81 degrees, but moved the acquisition corner at ff_cold and 200 uA to
+    18 MHz (``dcloop_loop`` on commit 24ef778 with larger follower currents), and 10 kohm gave 73.8 degrees
+    at ss_hot and 6.5 MHz at ff_cold. No capacitor is added on out, because out's own 1 pF already sets the
+    acquisition corner at 46 times the tracking corner.
+
+The join switch's edge moved tia when acquire fell
+    In ``calibration`` with 4 mismatch samples at ss_hot (a working copy that saves tia, vref, out, hold and
+    the tracking part), W=20 join switches moved tia by 3.7 to 4.3 mV in the dark and 8.4 to 10.3 mV at
+    200 uA within a nanosecond of the fall, although tia was back within 0.4 mV of its earlier level 2 us
+    later. At W=6 the moves were 1.35 to 2.16 mV in the dark and 3.6 to 4.5 mV at 200 uA, and at W=4 1.22 to 1.86 mV at ss_hot but 3.83 to 4.66 mV at ss_cold in the dark, which still misses the 2 mV of the change of state.
+
+The whole circuit's operating point at ss_cold needs gmin stepping
+    ``loops`` at ss_cold stops on "Dynamic gmin stepping failed" (true gmin stepping then converges), which
+    the loop-gain command treats as a failed run, so the stability rows were not measured at ss_cold with the
+    new loop. The cause was not found: removing the reference's start-up or the follower alone did not help.
+
 Gain stage level and supply ripple
 ----------------------------------
 
