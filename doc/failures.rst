@@ -445,6 +445,29 @@ The whole circuit's operating point at ss_cold needs gmin stepping
     the loop-gain command treats as a failed run, so the stability rows were not measured at ss_cold with the
     new loop. The cause was not found: removing the reference's start-up or the follower alone did not help.
 
+The tracking corner fell to 48 kHz at ss_hot
+    With a 9.6 kohm tail reference, ``dcloop_loop`` gave a tracking corner of 48.0 kHz at ss_hot in the dark
+    against the 50 kHz floor (commit 989ff54). The constant-gm reference holds the pair's gm near a multiple
+    of 1/rs, and the slow corner also takes the high poly resistance and the high MIM capacitance, so the
+    corner is lowest there. With 8.6 kohm it gave 52.4 kHz at ss_hot and 80.4 kHz at ff_cold in the dark.
+
+A tail larger than the folding sources slowed the follower
+    ``calibration`` with 4 mismatch samples at ss_hot gave offset_dark_return of 12.5 to 15.0 mV against
+    12 mV (commit 24ef778). The follower's 80 uA tail exceeded its 60 uA folding sources, so while slewing the
+    pair could not take the whole tail and the rest flowed through the side that charges hold. Hold rose at
+    about 0.65 V/us on 56 pF and was 175 to 205 mV below out when acquire fell after the return to the dark,
+    and the tracking part then pulled out back. With a 120 uA tail under 150 uA sources and cascodes wide
+    enough to pass them, hold ended that window within 3.5 mV of out and the same rows gave 0.30 to 1.84 mV.
+
+The follower's pfet half is slow near 0.26 V
+    On commit ee358df the loop's start-up at 200 uA missed: ``dcloop_startup`` gave 5.11 us at tt, 6.41 us
+    at ss_hot and 8.27 us at ss_cold, and ``startup`` 5.30, 6.05 and 6.98 us. At ss_cold the control node
+    reaches 0.26 V about 1 us before acquire falls, but only the pfet pair drives hold there, and hold was
+    still 23 mV above out at the fall, which moved tia by 7.6 mV for the tracking loop to remove. The same
+    slow pfet half gave offset_light of 10.5 to 21.0 mV at ss_cold (``calibration``, 4 samples). Twice the
+    pfet pair's tail brought ``dcloop_startup`` at ss_cold to 6.0 us, four times to 7.0 us, and mirror sinks
+    2.5 times as wide changed nothing (trials, not committed).
+
 Gain stage level and supply ripple
 ----------------------------------
 
