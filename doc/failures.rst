@@ -462,8 +462,9 @@ A tail larger than the folding sources slowed the follower
 The follower's pfet half is slow near 0.26 V
     On commit ee358df the loop's start-up at 200 uA missed: ``dcloop_startup`` gave 5.11 us at tt, 6.41 us
     at ss_hot and 8.27 us at ss_cold, and ``startup`` 5.30, 6.05 and 6.98 us. At ss_cold the control node
-    reaches 0.26 V about 1 us before acquire falls, but only the pfet pair drives hold there, and hold was
-    still 23 mV above out at the fall, which moved tia by 7.6 mV for the tracking loop to remove. The same
+    reaches 0.26 V about 1 us before acquire falls, but only the pfet pair drives hold there. In a trial with
+    wider mirror sinks (8.32 us) hold was still 23 mV above out at the fall, which moved tia by 7.6 mV for
+    the tracking loop to remove. The same
     slow pfet half gave offset_light of 10.5 to 21.0 mV at ss_cold (``calibration``, 4 samples). Twice the
     pfet pair's tail brought ``dcloop_startup`` at ss_cold to 6.0 us, four times to 7.0 us, and mirror sinks
     2.5 times as wide changed nothing (trials, not committed).
