@@ -440,6 +440,14 @@ The join switch's edge moved tia when acquire fell
     200 uA within a nanosecond of the fall, although tia was back within 0.4 mV of its earlier level 2 us
     later. At W=6 the moves were 1.35 to 2.16 mV in the dark and 3.6 to 4.5 mV at 200 uA, and at W=4 1.22 to 1.86 mV at ss_hot but 3.83 to 4.66 mV at ss_cold in the dark, which still misses the 2 mV of the change of state.
 
+Larger follower currents slowed the start at 200 uA
+    With the follower's folding sources at 150 uA and its lvt tail near 125 uA, out stayed near 0 V for about
+    2.5 us after en rose at 200 uA, and ``dcloop_startup`` gave 5.11 us at tt, 6.41 us at ss_hot and 8.27 us
+    at ss_cold, and ``startup`` 6.98 us at ss_cold (commit ee358df). The cause was not isolated. The currents
+    of commit 989ff54 (60 uA sources, 80 uA tail) gave 3.96 us at tt, ss_hot and ss_cold and ``startup``
+    4.04 us at ss_cold, so they were restored, although the larger follower had followed out more closely in
+    the window after the step back to the dark.
+
 The whole circuit's operating point at ss_cold needs gmin stepping
     ``loops`` at ss_cold stops on "Dynamic gmin stepping failed" (true gmin stepping then converges), which
     the loop-gain command treats as a failed run, so the stability rows were not measured at ss_cold with the
