@@ -202,6 +202,13 @@ input through the tracking transconductance. Over 12 samples at ss_hot in the da
 tracking corner. A step that large also eats into the step detector's thresholds, so the detector's rows with
 mismatch are open (``signoff/pending``).
 
+A second cut of the loop, ``dcloop_split``, is held beside the top level with its own testbenches. It keeps
+one OTA at one bias in both states, with an undegenerated lvt pair on a constant-gm tail, and splits Cint
+instead: the control node's own 1 pF carries the acquisition state, and a 46 pF tracking part joins it
+through a switch while acquire is low and is held at the control node's voltage by a rail-to-rail follower
+while acquire is high. It is not yet in the top level, because its change of state missed 2 mV at ss_cold in
+the whole circuit (design failure notes, Adaptive cancellation corner).
+
 acquire is high from the release of rst_n or en for 96 cycles of clk (3.84 us), which covers the start-up of
 the bias, the replica and the loop, and falls 40 cycles before the search's first decision, so the search
 decides on the loop in its tracking state. After done, the step detector (``stepdet``) compares a 0.4 us
@@ -211,10 +218,15 @@ in each direction. Each rising edge of its output
 opens a window of 12 cycles (0.48 us) in which acquire is high again, and the loop then returns to tracking
 whatever the light does. Data of 100 uA peak-to-peak with 72-digit runs stays under the thresholds, while a
 step of 50 uA or more from or to the dark crosses them within 1 us. Data of 400 uA peak-to-peak may open a
-window. The testbench ``link_segments`` sends all of these after the judged periods of the link record, but
-it runs for over an hour a corner and has not yet finished with the present circuit, so its rows (droop,
-acquisition and the errors over every segment) are open. The window's timing is in the reference page of the search logic (Search logic,
-Acquisition).
+window. The window's timing is in the reference page of the search logic (Search logic, Acquisition).
+
+The 72-digit runs and the large data are judged on two short testbenches, because data at 1.25 Gb/s costs 20
+to 30 minutes of simulation a microsecond on transistors. ``droop`` starts the core, the replica, the loop,
+the converter and the buffer from their operating point in tracking at 200 uA, with the trim code at 32, and
+sends PRBS7 of 100 uA peak-to-peak with a run of 72 ones and one of 72 zeros. ``link_400`` calibrates the
+whole circuit in the dark, steps the light to 200 uA and sends PRBS7 of 400 uA peak-to-peak with the same
+runs, with the detector and the window live. The acquisition after a light step, the change of state when
+acquire falls and the windows opened by each step are read from ``calibration``.
 
 Start-up
 --------

@@ -443,11 +443,12 @@ names another run.
        the last 0.2 to 0.3 us of the search never opened one and was left to the tracking loop
      - moderate
      - a step that is high at the pin on edge 189 opens a window on edge 191, as done rises; later rising
-       edges open windows as before
-     - the logic's self-checking testbench, ``logic`` row logic_bench: step held high across done, step high
-       from edges near done, and step low at done
-     - failures 0 in ``signoff sim signoff/estia.toml logic`` on commit a6870d2, and 151 with the logic
-       before the change under the same testbench; sign-off run RESULT
+       edges open windows as before. Taken out again, because with the degenerated OTA the detector's output
+       can stay high through the search and the window at done then moved the calibrated offset
+     - the logic's self-checking testbench, ``logic`` row logic_bench, and the ``calibration`` row offset
+     - with the change, failures 0 in ``signoff sim signoff/estia.toml logic`` on commit a6870d2 (151 with
+       the logic before it), but an offset of 18.5 mV at ss_cold sample 10 in the clean-clone run on 81451d6;
+       open until the loop has one equilibrium (design failure notes)
    * - R31. In 5 of the 48 samples of ``calibration`` in the run on 3d9a948 (tt 10 and 11, ss_cold 10, ff_cold 10
        and 11), the outputs jumped by about 16 mV some 3 us after each light step while the light stayed
        constant. The loop's slow return from the acquisition equilibrium to the tracking one carried the

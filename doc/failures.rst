@@ -258,6 +258,15 @@ The start-up measurement counted the disable edge
     read the whole window, 7.0 us, at tt and ff_cold (``signoff run`` on commit 6b0a2e7). The window now ends
     at the last sample where en is still at its high level. The same records then give 1.7 to 4.0 us.
 
+A window at done broke the calibrated offset (taken out again)
+    The logic was changed to open an acquisition window as done rises whenever the step detector's output
+    is already high. With the degenerated OTA the change of state at the end of the start-up wait moves
+    tia - vref by up to 11.9 mV with mismatch, which holds the detector's output high through the search in
+    some samples, so the window opened at done and the loop settled on its acquisition offset just as the
+    offset row is read. The clean-clone run on commit 81451d6 gave an offset of 18.5 mV at ss_cold, sample
+    10, against 12 mV. The change is taken out of the logic until the loop has one equilibrium for both
+    states.
+
 Model
 -----
 

@@ -10,7 +10,7 @@ means the output still sits above zero, so the trial bit is cleared.
 The same logic drives acquire, which switches the cancellation loop to its fast acquisition corner. It is
 high through most of the start-up wait and low through the search, so the comparator decides on the loop at
 its tracking corner. After done, each rising edge of step, the output of the step detector, opens a timed
-window with acquire high, and a step that is already high when done rises opens one with done.
+window with acquire high.
 
 Ports
 -----
@@ -36,7 +36,7 @@ Ports
      - comparator decision, high while the output sits above zero
    * - step
      - in
-     - step detector, a rising edge after done, or a high level as done rises, opens an acquisition window
+     - step detector, a rising edge after done opens an acquisition window
    * - trim[5:0]
      - out
      - trim code, 32 in reset and while en is low
@@ -113,12 +113,10 @@ at its slow corner for 1.6 us before the comparator is first clocked. It stays l
 fall comes 3.96 us after the release, so that the small swing of the loop's control node at the change of
 state has passed before the 5 us in which the start-up must settle.
 
-step is synchronised in two stages. After done, its rising edge opens a window of WindowCycles (12 cycles,
+After done, step is synchronised in two stages and its rising edge opens a window of WindowCycles (12 cycles,
 0.48 us). acquire rises on the third edge after step rises at the pin and falls 12 edges later, whatever step
-does in the meantime. A step that is high at the pin on edge 189 is seen on edge 191, when done rises, and
-opens a window with done, however long it has been high. A light step in the last 0.2 to 0.3 us of the search
-is therefore not left to the tracking loop. A step held high opens one window only, because every later window
-needs a new rising edge. An edge inside an open window neither stretches it nor opens another one after it.
+does in the meantime. A step held high opens one window only, because each window needs a new rising edge.
+An edge inside an open window neither stretches it nor opens another one after it.
 
 .. list-table::
    :header-rows: 1
@@ -130,16 +128,14 @@ needs a new rising edge. An edge inside an open window neither stretches it nor 
    * - release of rst_n or en
      - edge 3
      - edge 99
-   * - step high at the pin on edge 189
-     - edge 191, with done
-     - edge 203
-   * - rising edge of step at the pin between edges n - 1 and n, n at least 190
+   * - rising edge of step at the pin after done, between edges n - 1 and n
      - edge n + 2
      - edge n + 14
 
-A step that rises and falls again before edge 189 opens nothing. A low on rst_n or en clears acquire at once,
-also inside a window. In the top level (``cells/estia.spice``) step is driven by the step detector
-``stepdet``.
+Step edges during the search open nothing. Because of the synchroniser, a step edge that reaches the pin
+after edge 189 is seen after done and opens a window as in the table. A low on rst_n or en clears acquire at
+once, also inside a window. In the present top level (``cells/estia.spice``) step is tied to vss, so acquire
+is high only during the start-up wait.
 
 Testbench
 ---------
@@ -174,12 +170,8 @@ adds one to ``failures``.
      - trim 32, done, strobe and acquire low
    * - every search
      - acquire rises on edge 3 and falls on edge 99, once, with step toggled every four cycles until edge 187
-   * - alternate searches, step held low across done
-     - acquire low for 40 cycles after done
-   * - the other searches, step held high across done
-     - one window of exactly 12 cycles from edge 191, and none more while step stays high
    * - every search, after done
-     - acquire low after a falling edge of step
+     - acquire low while step holds its level, and after a falling edge of step
    * - every search, step high for 1, 3 and 60 cycles after done
      - one window of exactly 12 cycles that starts on the third edge after the step
    * - every search, a second rising edge of step inside a window
@@ -189,12 +181,6 @@ adds one to ``failures``.
      - the next search meets every check above
    * - rst_n or en taken low while a window is open
      - the next search meets every check above
-   * - step high at the pin from edge 150, 185, 188, 189, 190, 191 or 195 onwards, from edge 189 to 189, 150
-       to 189 and 188 to 195
-     - done on edge 191, and one window of exactly 12 cycles, from edge 191 when step is high on edge 189,
-       otherwise from the third edge after step rises
-   * - step high at the pin from edge 150 to 187, 150 to 188 and 100 to 120
-     - no window after the start-up
 
 The reset test ``benches/logic/cal_sar_reset_tb.sv`` starts with every input unknown, clock included, and
 later drives the inputs to values from a fixed seed. Each time it then asserts reset with en, q and step unknown
@@ -267,7 +253,7 @@ that step, because the router checks every net's connectivity when it finishes.
 Results
 -------
 
-From ``signoff sim signoff/estia.toml logic`` and ``signoff sim signoff/estia.toml flow -j 2`` on commit a6870d2.
+From ``signoff sim signoff/estia.toml logic`` and ``signoff sim signoff/estia.toml flow`` on commit da46ce3.
 Both benches have no corners, so no sample count applies.
 
 .. list-table::
@@ -292,18 +278,17 @@ Both benches have no corners, so no sample count applies.
      - met
    * - setup slack, worst of slow and fast
      - at least 0 ns
-     - 29.94 ns (slow)
+     - 29.93 ns (slow)
      - met
    * - hold slack, worst of slow and fast
      - at least 0 ns
-     - 0.125 ns (fast)
+     - 0.069 ns (fast)
      - met
    * - flow run time, 2 threads
      -
-     - 1 min 28 s in one run
+     - 3 min 6 s and 3 min 10 s in two runs
      -
 
 The worst hold path is the removal check of the state registers' reset, which is driven by the second
-synchroniser stage and also resets the acquisition registers. Its slack moves with placement: 0.178 ns on
-commit b1f267e, 0.069 ns on da46ce3 and 0.125 ns on a6870d2. The placed design takes 1979 um2, 39 % of the
-core.
+synchroniser stage. That stage now also resets the acquisition registers, and the added load took the hold
+slack from 0.178 ns (commit b1f267e) to 0.069 ns. The placed design takes 1974 um2, 38 % of the core.
