@@ -144,9 +144,12 @@ that the specification asks to be shown beside a row.
 
 .. include:: characteristics.rst
 
-Every row was met in ``signoff run signoff/estia.toml`` on commit b080623, whose verdict was SIGNOFF PASS,
-and the planted faults of that configuration were caught. The transistor eye of 79.6 mV at ff_cold compares
-with 82.1 mV from the model at the same corner (Model, below).
+The run of the table, ``signoff run signoff/estia.toml`` inside a clean-clone ``.ci/run`` on commit dd937a9,
+gave SIGNOFF OPEN. Every row of the specification was met in it. The rows of the project that it missed, all
+of them rows of the cancellation loop's two states, the supply rejection and the pedestal's margin, are
+listed with their reasons in ``signoff/pending``, and the planted fault ``ota_inputs_exchanged`` counts no
+catch there because its row fails without it. The transistor eye of 80.5 mV at ff_cold compares with the
+model's at the same corner (Model, below).
 
 Calibration
 -----------
@@ -163,10 +166,11 @@ The trim DAC steers binary currents of a 0.5 uA unit into the converter's loads,
 unit either side of zero and the range is about +-50 mV at the output. Its step at every code, the offset
 before trim and the residual after the search are given by the model below.
 
-In the same run, the 48 calibration runs (12 mismatch samples at each corner) started from 0.59 to 12.3 mV
-of offset and ended within 1.95 mV, with the final code at least 23 codes from either rail. The search took
-7.62 us from the release of rst_n in the testbench to done, and the offset moved by less than 0.1 mV after a
-step to 200 uA and back.
+In the same run, the 48 calibration runs (12 mismatch samples at each corner) started from 0.03 to 25.0 mV
+of offset and ended within 6.03 mV, with the final code at least 12 codes from either rail. The search took
+7.62 us from the release of rst_n in the testbench to done. After a step to 200 uA and back the offset
+reached 13.7 and 18.8 mV in two samples each, because the loop settles on its other state's offset after the
+step's window (Cancellation loop).
 
 Cancellation loop
 -----------------
@@ -188,7 +192,7 @@ output acquire.
        72 identical digits loses little of the eye
    * - acquisition
      - high
-     - start-up and light steps, a corner of 1.46 to 4.09 MHz (``dcloop_loop``, ``.ci/run`` on commit 3d9a948)
+     - start-up and light steps, a corner of 1.46 to 4.09 MHz (``dcloop_loop``, ``.ci/run`` on commit dd937a9)
    * - off
      - en low
      - control node pulled to vss, so every start approaches from the full-on side
@@ -293,6 +297,12 @@ Each names its source in its footnote.
    :alt: eye diagrams at tt and at the worst corner
 
    Eye for 100 uA peak-to-peak PRBS7 at 50 uA average and 1.25 Gb/s, after calibration, core extracted.
+
+.. figure:: droop.png
+   :alt: output during runs of 72 ones and 72 zeros, and the eye of the whole record
+
+   Runs of 72 identical digits in PRBS7 of 100 uA peak-to-peak at 200 uA, ff_cold, core extracted
+   (``droop``, clean-clone run on commit dd937a9).
 
 .. figure:: noise.png
    :alt: input-referred noise density against frequency
