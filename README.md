@@ -78,13 +78,14 @@ open below failed, and each stands in `signoff/pending` with its reason.
 
 The top level keeps the cancellation loop whose tracking state degenerates the OTA's pair, so its two states
 have two equilibria, and every open row of the loop above follows from that. A second cut with one OTA bias
-and a split Cint, `dcloop_split`, lands beside the top level with its own testbenches (`dcloop_split_loop`
-and `dcloop_split_startup`, met at the four corners in the same run: tracking 54.7 to 155 kHz, acquire high
-2.89 to 6.76 MHz, start-up 3.96 us), but in the whole circuit with mismatch it moved tia by up to 4.7 mV when
-acquire fell and missed the offset at 200 uA at ss_cold, so it is not yet in the top level. The crossings of
-the ranges (`make crossings`) were not run again with the present loop. Every open case of the design reviews
-is listed with its reason in `signoff/pending`. The design review is in `doc/design_review.rst`, the design
-failures met so far are in `doc/failures.rst`, and the crossings of the ranges in `doc/crossings.rst`.
+and a split Cint, `dcloop_split`, lands beside the top level with its own testbenches (`dcloop_split_loop` and
+`dcloop_split_startup`, met at the four corners in the same run: tracking 54.7 to 155 kHz, acquire high 2.89
+to 6.76 MHz, start-up 3.96 us), but in the whole circuit with 4 mismatch samples (working copies on commit
+ee358df, design failure notes) it moved tia by up to 4.7 mV when acquire fell and missed the offset at 200 uA
+at ss_cold, so it is not yet in the top level. The crossings of the ranges (`make crossings`) were not run
+again with the present loop. Every open case of the design reviews is listed with its reason in
+`signoff/pending`. The design review is in `doc/design_review.rst`, the design failures met so far are in
+`doc/failures.rst`, and the crossings of the ranges in `doc/crossings.rst`.
 
 ## Tools
 
