@@ -1,7 +1,7 @@
 dcloop ota open loop: dc gain, gm and output range
 .include ../cells/dcloop.spice
 
-.param vcm=1.05 vsrc=0.45 vtarget=1.0 cint=5p
+.param vcm=1.05 vsrc=0.45 vtarget=1.0 cint=47p
 .csparam cint={cint}
 
 * bias lines as made by the bias block
@@ -28,7 +28,7 @@ xgain tia vref iin 0 nb pb en vdd 0 dcloop
 * output range: the same ota open loop, its inverting input swept
 vref2 vref2 0 {vcm}
 viin2 iin2 0 {vsrc}
-vdiff tia2 vref2 dc 0 pwl(0 0.5 2u 0.5 2.01u -0.5 4u -0.5 4.01u 0.5)
+vdiff tia2 vref2 dc 0 pwl(0 0.5 2u 0.5 2.01u -0.5 8u -0.5 8.01u 0.5)
 vacquire acquire_source 0 0
 racquire acquire_source acquire 1k
 xrange tia2 vref2 iin2 acquire nb pb en vdd 0 dcloop
@@ -65,20 +65,21 @@ meas dc source_top_ua find source_ua when gain=500 cross=1
 meas dc source_bottom_ua find source_ua when gain=500 cross=last
 
 * slew on cint for a 1 v step of the differential input, timed from 0.5 v to 0.9 v, first tracking
-tran 5n 6u
+* the tracking part makes the slew slow, so each level lasts 6 us
+tran 5n 14u
 meas tran rise_time_tracking trig v(xrange.out) val=0.5 rise=1 td=2u targ v(xrange.out) val=0.9 rise=1 td=2u
-meas tran fall_time_tracking trig v(xrange.out) val=0.9 fall=1 td=4u targ v(xrange.out) val=0.5 fall=1 td=4u
+meas tran fall_time_tracking trig v(xrange.out) val=0.9 fall=1 td=8u targ v(xrange.out) val=0.5 fall=1 td=8u
 let slew_tracking_up_v_us = 0.4e-6/rise_time_tracking
 let slew_tracking_down_v_us = 0.4e-6/fall_time_tracking
 echo "slew_tracking_up_v_us = $&slew_tracking_up_v_us"
 echo "slew_tracking_down_v_us = $&slew_tracking_down_v_us"
 
-* then acquiring, the state in which the loop starts up and takes light steps
-* tracking is a linear 50 to 200 khz loop whose gm cannot carry 2 v/us at a 0.5 v error
+* then acquiring, the state in which the loop starts up and takes light steps, with
+* only the acquisition part on out
 alter @vacquire[dc] = $supply_level
-tran 5n 6u
+tran 5n 14u
 meas tran rise_time trig v(xrange.out) val=0.5 rise=1 td=2u targ v(xrange.out) val=0.9 rise=1 td=2u
-meas tran fall_time trig v(xrange.out) val=0.9 fall=1 td=4u targ v(xrange.out) val=0.5 fall=1 td=4u
+meas tran fall_time trig v(xrange.out) val=0.9 fall=1 td=8u targ v(xrange.out) val=0.5 fall=1 td=8u
 let slew_up_v_us = 0.4e-6/rise_time
 let slew_down_v_us = 0.4e-6/fall_time
 echo "slew_up_v_us = $&slew_up_v_us"

@@ -1,7 +1,8 @@
 * replica: dark one-quarter copy of the core (regulated cascode into shunt-feedback gain stage)
 * every width, current and capacitor is one quarter of the core's and every resistor four times, at the
 * core's finger and strip widths. The sink carries one quarter of m1's current, not of the core's sink,
-* so the core matches it with a pedestal near 36 uA.
+* so the core matches it with a pedestal near 52 uA at tt (41 to 63 uA over the corners), which keeps the
+* pedestal above 10 uA by three sigma of mismatch.
 * The bias gates are left unfiltered here because vref passes the 1 MHz low-pass.
 .subckt replica vref level nb pb en vdd vss
 
@@ -26,7 +27,7 @@ xrz damp vss vss sky130_fd_pr__res_high_po W=2.85 L=17.18
 xmbh boost enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input sink
-xms iin nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=28.8 nf=4 ad={0.29*28.8} as={0.29*28.8} pd={2*28.8+0.58} ps={2*28.8+0.58} $ 150 uA
+xms iin nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=28 nf=4 ad={0.29*28} as={0.29*28} pd={2*28+0.58} ps={2*28+0.58} $ 146 uA
 
 * gain stage
 xm3 level x1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=8 ad={0.29*12} as={0.29*12} pd={2*12+0.58} ps={2*12+0.58}

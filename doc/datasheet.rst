@@ -175,9 +175,9 @@ step's window (Cancellation loop).
 Cancellation loop
 -----------------
 
-The loop's OTA integrates vref - tia on 6.5 pF returned to vdd, the rail of the pfet source that it drives,
-so supply ripple leaves the source's gate-source voltage alone. It has two states, set by the search logic's
-output acquire.
+The loop's OTA integrates vref - tia on Cint, returned to vdd, the rail of the pfet source that it drives, so
+supply ripple leaves the source's gate-source voltage alone. It has two states, set by the search logic's
+output acquire, and both share one equilibrium.
 
 .. list-table::
    :header-rows: 1
@@ -192,26 +192,21 @@ output acquire.
        72 identical digits loses little of the eye
    * - acquisition
      - high
-     - start-up and light steps, a corner of 1.46 to 4.09 MHz (``dcloop_loop``, ``.ci/run`` on commit dd937a9)
+     - start-up and light steps, a corner of 2 to 10 MHz
    * - off
      - en low
-     - control node pulled to vss, so every start approaches from the full-on side
+     - control node and both parts of Cint pulled to vss, so every start approaches from the full-on side
 
-The OTA's input pair sits on two 24 uA tails joined by a 117 kohm degeneration, so its transconductance while
-tracking is about 2/RD, near 1/40 of the pair's own. An lvt switch shorts the degeneration while acquire is
-high. Only the transconductance changes, so without mismatch the change of state moves tia by under 1 mV.
-With mismatch it does not: a current mismatch of the tails, the folding sources or the mirror refers to the
-input through the tracking transconductance. Over 12 samples at ss_hot in the dark (``dcloop_loop`` on commit
-38793cb, the same cell) tia moved by -5.3 to 12.8 mV when acquire fell, which the loop then removes at its
-tracking corner. A step that large also eats into the step detector's thresholds, so the detector's rows with
-mismatch are open (``signoff/pending``).
-
-A second cut of the loop, ``dcloop_split``, is held beside the top level with its own testbenches. It keeps
-one OTA at one bias in both states, with an undegenerated lvt pair on a constant-gm tail, and splits Cint
-instead: the control node's own 1 pF carries the acquisition state, and a 46 pF tracking part joins it
-through a switch while acquire is low and is held at the control node's voltage by a rail-to-rail follower
-while acquire is high. It is not yet in the top level, because its change of state missed 2 mV at ss_cold in
-the whole circuit (design failure notes, Adaptive cancellation corner).
+The OTA is a folded cascode with an undegenerated lvt pair in weak inversion on a constant-gm tail, at one
+bias in both states, so its offset does not change with the state. Cint is split instead. The acquisition
+part is what the control node carries itself, about 1.3 pF with the source's gate, and 0.3 pF behind 15 kohm
+with the follower's gates, whose resistor gives the fast state its phase margin. The 46 pF tracking part joins
+the control node through a switch while acquire is low. While acquire is high it is held at the control
+node's voltage by a rail-to-rail follower, so no charge moves when it joins again: the follower's offset is
+the only error of the change of state, and the tracking loop removes it towards the same equilibrium. The
+join switch closes on ramps of about 0.25 us, so its gates' edges reach the control node as a few nA that
+the OTA absorbs. The follower carries about 0.6 mA while acquire is high, enough to move the tracking part
+by 0.5 V within a window, and a quarter of that while tracking.
 
 acquire is high from the release of rst_n or en for 96 cycles of clk (3.84 us), which covers the start-up of
 the bias, the replica and the loop, and falls 40 cycles before the search's first decision, so the search

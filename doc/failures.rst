@@ -258,14 +258,14 @@ The start-up measurement counted the disable edge
     read the whole window, 7.0 us, at tt and ff_cold (``signoff run`` on commit 6b0a2e7). The window now ends
     at the last sample where en is still at its high level. The same records then give 1.7 to 4.0 us.
 
-A window at done broke the calibrated offset (taken out again)
+A window at done broke the calibrated offset (taken out, then back)
     The logic was changed to open an acquisition window as done rises whenever the step detector's output
     is already high. With the degenerated OTA the change of state at the end of the start-up wait moves
     tia - vref by up to 11.9 mV with mismatch, which holds the detector's output high through the search in
     some samples, so the window opened at done and the loop settled on its acquisition offset just as the
     offset row is read. The clean-clone run on commit 81451d6 gave an offset of 18.5 mV at ss_cold, sample
-    10, against 12 mV. The change is taken out of the logic until the loop has one equilibrium for both
-    states.
+    10, against 12 mV. The change was taken out of the logic until the loop had one equilibrium for both
+    states, and is back with the split Cint, whose change of state moves tia - vref by under 1 mV.
 
 Model
 -----
@@ -403,7 +403,7 @@ The extended link testbench ran past its time-out
     because PRBS7 holds almost no energy near the tracking corner, the 400 uA data was cut to one period, and
     the testbench may run for 100 minutes.
 
-The split Cint is not yet ready for the top level (fourth attempt, held beside it)
+The split Cint first missed in the whole circuit (fourth attempt)
     One OTA at one bias in both states, with Cint split into the control node's own capacitance (about 1 pF)
     and a 46 pF tracking part that a rail-to-rail follower holds at the control node's voltage while acquire
     is high, is the cell ``dcloop_split``. Its own testbenches give a tracking corner of 54.7 to 155 kHz, an
@@ -413,9 +413,9 @@ The split Cint is not yet ready for the top level (fourth attempt, held beside i
     2.5 times the current, it missed the 2 mV change of state (3.8 to 4.7 mV at ss_cold, within a
     nanosecond of the fall, from the join switch's edge) and offset_light at ss_cold (10.5 to 21.0 mV), the
     start-up at 200 uA (5.30 to 6.98 us at tt, ss_cold and ss_hot, met again on a03bd07 at ss_cold), and the
-    loop-gain testbench did not converge at ss_cold. Supply rejection rose to 4.88 uA at ff_cold. The top
-    level keeps the degenerated OTA until the whole circuit meets every row with the split Cint. The notes
-    below are the steps of this attempt.
+    loop-gain testbench did not converge at ss_cold. Supply rejection rose to 4.88 uA at ff_cold. The cell
+    was held beside the top level until the whole circuit met every row with it. The notes below are the steps
+    of this attempt, and the last eight those that brought it into the top level as ``dcloop``.
 
 A pfet follower could not reach the control node's range
     The control node sits at 0.26 V at ss_cold and 200 uA and at 1.37 V at ff_cold in the dark, and a long
@@ -499,6 +499,70 @@ The follower's pfet half is slow near 0.26 V
     slow pfet half gave offset_light of 10.5 to 21.0 mV at ss_cold (``calibration``, 4 samples). Twice the
     pfet pair's tail brought ``dcloop_startup`` at ss_cold to 6.0 us, four times to 7.0 us, and mirror sinks
     2.5 times as wide changed nothing (trials, not committed).
+
+Slow ramps on the join switch's gates removed its edge
+    The join switch's gates now rise and fall over about 0.25 us, each driven by 0.6 uA into 80 fF after
+    acquire falls, and open on fast edges when it rises. The edges reach out as a few nA that the OTA absorbs,
+    and the channel forms while the tracking part already holds out. In ``calibration`` at ss_cold with 4
+    samples (``signoff sim`` on a working copy of a03bd07 with the cell in the top level) the change of state
+    fell from 3.85 to 4.66 mV to 0.37 to 0.41 mV, and the join switch went back to W=20, which keeps the
+    tracking part joined to out well above the tracking corner.
+
+The follower could not move the tracking part within a window
+    After a light step out moves by 0.37 to 0.5 V. The follower of a03bd07, with 60 uA folding sources, moved
+    the tracking part and hold (56 pF) at about 0.6 V/us, and when a 0.5 us window ended hold was still 101 mV
+    from out at ss_cold and 119 mV at tt after the step back to the dark (plain ngspice runs of a working
+    copy with acquire driven for 0.5 us). The same runs of ``calibration`` gave offset_light of 11.6 to
+    17.5 mV and an acquisition of 3.6 us at ss_cold. The follower now carries about 0.6 mA while acquire is
+    high (150 uA folding sources, a 120 uA lvt nfet tail and a 240 uA lvt pfet tail) and a quarter of that
+    while tracking. In the same window test hold then ended within 2.2 mV of out at the four corners, and the
+    lvt pfet pair still carries the control node's bottom at ss_cold, where a standard pfet pair left a gap
+    near 0.5 V between the two halves.
+
+A follower switched off while tracking left out without its zero
+    A first cut turned the follower off while tracking and cut its gates off out with a switch. Between
+    acquire's fall and the join, out then rang at about 8 MHz by up to 170 mV at tt (window test on a working
+    copy), because the follower's gates behind the series resistor had been the zero that gives the fast
+    state its margin. The follower now idles at a quarter of its current with its gates on out, and hold
+    keeps 10 pF, which holds the follower's bandwidth below the fast crossover while the tracking part is
+    apart from it.
+
+The follower's bias fell before the join closed
+    The follower's extra current is cut when the join switch's pfet ramp passes about 0.4 V. At ff_cold that
+    came about 20 ns before the join conducted and moved out by 10 mV (window test on a working copy). A
+    0.1 pF capacitor on the cut's gate delays it by about 0.1 us, and out then stayed within 0.8 mV.
+
+The operating point at ss_cold failed on nodes that float
+    ``loops`` at ss_cold still stopped on "Dynamic gmin stepping failed". Two things made it fragile: series
+    nodes between a switch and a current source, which float when the switch is off (the follower's bias
+    switch and the ramps' sources), and the tail reference's pfet diodes, which needed 1.43 V of source-gate
+    voltage at 1.62 V and left its nfet near the edge of saturation. Without either the follower or the
+    reference the deck converged (plain ngspice runs of the loop-gain deck at ss_cold). The switches now sit
+    on the output side of their sources, and the reference's pfet diodes are lvt. All twelve operating points
+    of the deck then converge with dynamic gmin stepping, and ``loops`` measures every corner.
+
+The undegenerated OTA's offset was up to 7 mV at ss_cold
+    ``dcloop_adapt`` missed one case at ss_cold sample 3 (2 of 3 steps seen), because tia sat 8.7 mV above vref
+    at 200 uA and the detector's average fell under its 11 mV threshold only 1 us after the window
+    (``signoff sim`` with 4 samples on a working copy). Most of the OTA's offset came from its mirror: 11 uA
+    on W=4 L=2 sinks, referred to the input through the pair's 100 uS. The folding sources now carry 11 uA,
+    so the mirror carries 6 uA, on W=8 L=4 sinks. In the same testbench this halved the offsets of the
+    samples (sample 1 from -6.6 to -3.1 mV) and brought the change from the dark to 200 uA at ss_cold from 3.3
+    to 1.0 mV, since the sinks now keep their gain near out's bottom.
+
+The fast state's margin fell to 57.6 degrees at ff_cold and 200 uA
+    With the smaller follower gates the series network on out lost part of its zero, and ``loops`` gave
+    57.6 degrees with acquire high at ff_cold and 200 uA (``signoff sim`` on a working copy). 15 kohm in
+    place of 10 kohm before the follower's gates and 5 kohm in place of 10 kohm before the pair raised it to
+    66.5 degrees, but the corner with acquire high then reached 9.9 MHz at ff_cold and 11.6 MHz at tt, at
+    200 uA. 0.3 pF on out and 0.3 pF behind the follower's resistor, with a 9.5 kohm tail reference in place
+    of 8.6 kohm, gave 74.1 degrees, corners of 2.82 to 5.95 MHz with acquire high and 62.6 to 155 kHz while
+    tracking (``loops`` and ``dcloop_loop`` at the four corners, on a working copy).
+
+The pedestal's margin was 1.9 uA at ff_cold
+    With the new loop the pedestal's mean less three sigma over 4 samples was 1.9 uA at ff_cold against the
+    10 uA floor (``calibration``, working copy). The replica's input sink carries 146 uA in place of 150 uA,
+    which raises the pedestal by about 15 uA at every corner, and the same samples gave 17.5 uA.
 
 Gain stage level and supply ripple
 ----------------------------------

@@ -116,7 +116,9 @@ state has passed before the 5 us in which the start-up must settle.
 After done, step is synchronised in two stages and its rising edge opens a window of WindowCycles (12 cycles,
 0.48 us). acquire rises on the third edge after step rises at the pin and falls 12 edges later, whatever step
 does in the meantime. A step held high opens one window only, because each window needs a new rising edge.
-An edge inside an open window neither stretches it nor opens another one after it.
+An edge inside an open window neither stretches it nor opens another one after it. A step that is already high
+when done rises, because its rising edge came during the search, opens a window with done: acquire rises on
+edge 191, with done, if the synchronised step is high then.
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +133,13 @@ An edge inside an open window neither stretches it nor opens another one after i
    * - rising edge of step at the pin after done, between edges n - 1 and n
      - edge n + 2
      - edge n + 14
+   * - step high at the pin on edge 189, whenever it rose
+     - edge 191, with done
+     - edge 203
 
-Step edges during the search open nothing. Because of the synchroniser, a step edge that reaches the pin
-after edge 189 is seen after done and opens a window as in the table. A low on rst_n or en clears acquire at
+Step edges during the search open nothing by themselves: a step that is still high on edge 189 opens the
+window at done, and one that fell by then opens none. Because of the synchroniser, a step edge that reaches
+the pin after edge 189 is seen after done and opens a window as in the table. A low on rst_n or en clears acquire at
 once, also inside a window. In the present top level (``cells/estia.spice``) step is tied to vss, so acquire
 is high only during the start-up wait.
 
@@ -171,11 +177,16 @@ adds one to ``failures``.
    * - every search
      - acquire rises on edge 3 and falls on edge 99, once, with step toggled every four cycles until edge 187
    * - every search, after done
-     - acquire low while step holds its level, and after a falling edge of step
+     - with step settled low before done, acquire low while step holds its level and after a falling edge of
+       step; with step settled high, one window of 12 cycles from done
    * - every search, step high for 1, 3 and 60 cycles after done
      - one window of exactly 12 cycles that starts on the third edge after the step
    * - every search, a second rising edge of step inside a window
      - the window still closes on time and no window follows
+   * - step high at the pin from edge 100, 150, 185 or 188 to edge 120, 187, 188, 189 or 195, or from edge 189,
+       190, 191 or 195 on, 13 cases
+     - one window of exactly 12 cycles, from edge 191 when step is high on edge 189 and from the third edge
+       after step otherwise, or none when step fell by edge 188
    * - rst_n or en taken low 1, 2, 60, 129, 130, 135, 139, 140, 165, 189, 190, 191 and 200 edges into a
        search, with a new offset
      - the next search meets every check above

@@ -50,8 +50,8 @@ LOOPS = {
     "gain": Loop("gain", "core", ("tia", "x1", "vss")),
     "replica_rgc": Loop("replica_rgc", "replica", ("x1", "gate", "iin")),
     "replica_gain": Loop("replica_gain", "replica", ("level", "x1", "vss")),
-    "cancel": Loop("cancel", "dcloop", ("foldr", "tiagate", "tr")),
-    "cancel_fast": Loop("cancel_fast", "dcloop", ("foldr", "tiagate", "tr"), base="cancel", mode="acquire"),
+    "cancel": Loop("cancel", "dcloop", ("foldr", "tiagate", "tail")),
+    "cancel_fast": Loop("cancel_fast", "dcloop", ("foldr", "tiagate", "tail"), base="cancel", mode="acquire"),
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 

@@ -33,7 +33,7 @@ module cal_sar #(
   logic arm, run;
   logic [2:0] step_sync;
   logic [WindowBits-1:0] window;
-  logic rise;
+  logic trigger;
 
   // reset and en both force the search back to its start
   assign arm = rst_n & en;
@@ -90,7 +90,8 @@ module cal_sar #(
     end
 
   // acquisition window
-  assign rise = done && step_sync[1] && !step_sync[2];
+  // a step already high when done rises opens a window with done, because its rising edge came during the search
+  assign trigger = done ? step_sync[1] && !step_sync[2] : state == Finish && step_sync[1];
 
   // count trails the edge number by three, so acquire falls on edge SettleCycles - LeadCycles + 1,
   // LeadCycles + 1 edges before the first trial code is set
@@ -105,10 +106,10 @@ module cal_sar #(
     end else begin
       step_sync <= {step_sync[1:0], step};
       if (window != '0) window <= window - 1'b1;
-      else if (rise) window <= WindowBits'(WindowCycles);
+      else if (trigger) window <= WindowBits'(WindowCycles);
 
       if (state == Settle) acquire <= count < WaitLast;
-      else acquire <= window > 1 || (window == '0 && rise);
+      else acquire <= window > 1 || (window == '0 && trigger);
     end
 
 endmodule

@@ -46,7 +46,10 @@ def test_bench_that_stops_early_fails(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("original, changed", [
     ("count < WaitLast", "count <= WaitLast"),
     ("window <= WindowBits'(WindowCycles)", "window <= WindowBits'(WindowCycles - 1)"),
-    ("assign rise = done && ", "assign rise = "),
+    ("assign trigger = done ? ", "assign trigger = 1'b1 ? "),
+    ("state == Finish && step_sync[1]", "1'b0"),
+    ("state == Finish && step_sync[1]", "state == Finish"),
+    ("done ? step_sync[1] && !step_sync[2]", "done ? step_sync[1]"),
 ])
 def test_bench_catches_acquire_faults(tmp_path, monkeypatch, original, changed):
     text = logic.RTL.read_text()

@@ -29,6 +29,23 @@ module cal_sar_tb;
   real outside[4] = '{-100.0, -60.0, 60.0, 100.0};
   int breaks[13] = '{1, 2, 60, 129, 130, 135, 139, 140, 165, 189, 190, 191, 200};
 
+  // first and last edge of step at the pin, and the edge on which the window after done should open (-1 for none)
+  int near_done[13][3] = '{
+      '{150, 1000, 191},
+      '{185, 1000, 191},
+      '{188, 1000, 191},
+      '{189, 1000, 191},
+      '{190, 1000, 192},
+      '{191, 1000, 193},
+      '{195, 1000, 197},
+      '{189, 189, 191},
+      '{150, 189, 191},
+      '{150, 188, -1},
+      '{150, 187, -1},
+      '{100, 120, -1},
+      '{188, 195, 191}
+  };
+
   cal_sar dut (
       .clk(clk),
       .rst_n(rst_n),
@@ -146,7 +163,7 @@ module cal_sar_tb;
 
   task automatic finish_search(input real offset, input string name);
     int cycles, pulses, rose, fell;
-    logic held, last;
+    logic held, last, expected;
     logic [5:0] code;
 
     // step toggles through the search and settles at either level a few cycles before done
@@ -162,7 +179,7 @@ module cal_sar_tb;
       #1 cycles++;
       // icarus's $isunknown reports a known concatenation as unknown, so a reduction xor stands in
       if (^{trim, done, strobe, acquire} === 1'bx) fail($sformatf("%s: unknown output during the search", name));
-      if (acquire === 1'b1 && last === 1'b0) begin
+      if (done !== 1'b1 && acquire === 1'b1 && last === 1'b0) begin
         pulses++;
         if (rose < 0) rose = cycles;
       end
@@ -180,20 +197,55 @@ module cal_sar_tb;
     if (^trim === 1'bx || trim > nearest_code(offset) + 1 || trim + 1 < nearest_code(offset))
       fail($sformatf("%s: code %0d, nearest %0d", name, trim, nearest_code(offset)));
 
-    // toggle q so that a search still running would move the code
+    // toggle q so that a search still running would move the code, and expect one window from done
+    // when step is held high across it
     code = trim;
-    repeat (HoldCycles) begin
+    for (int cycle = 0; cycle < HoldCycles; cycle++) begin
       @(negedge clk);
       q = ~q;
-      if (done !== 1'b1 || trim !== code || strobe !== 1'b0 || acquire !== 1'b0) begin
-        fail($sformatf("%s: code %0d, done %b, strobe %b, acquire %b after done, not %0d, 1, 0, 0", name, trim,
-                       done, strobe, acquire, code));
+      expected = held && cycle < WindowCycles;
+      if (done !== 1'b1 || trim !== code || strobe !== 1'b0 || acquire !== expected) begin
+        fail($sformatf("%s: code %0d, done %b, strobe %b, acquire %b %0d cycles after done with step %b, not %0d, 1, 0, %b",
+                       name, trim, done, strobe, acquire, cycle, held, code, expected));
         break;
       end
     end
 
     check_windows(name);
     if (done !== 1'b1 || trim !== code) fail($sformatf("%s: code or done moved in the step windows", name));
+  endtask
+
+  // step high at the pin from edge first to edge last of a search, then windows counted after the start-up
+  task automatic step_near_done(input int first, input int last, input int expected_rise, input string name);
+    int pulses, rose, fell;
+    logic previous;
+    restart(1'b0, 0.0, name);
+    previous = 1'b0;
+    pulses = 0;
+    rose = -1;
+    fell = -1;
+    for (int edge_index = 1; edge_index <= SearchCycles + HoldCycles; edge_index++) begin
+      @(posedge clk);
+      #1;
+      if (edge_index == SearchCycles && done !== 1'b1) fail($sformatf("%s: done low on edge %0d", name, edge_index));
+      if (edge_index > AcquireFall) begin
+        if (acquire === 1'b1 && previous === 1'b0) begin
+          pulses++;
+          if (rose < 0) rose = edge_index;
+        end
+        if (acquire === 1'b0 && previous === 1'b1 && fell < 0) fell = edge_index;
+        if (acquire !== 1'b0 && acquire !== 1'b1) pulses = 99;
+      end
+      previous = acquire;
+      step = edge_index >= first - 1 && edge_index < last;
+    end
+    if (expected_rise < 0 && pulses != 0)
+      fail($sformatf("%s: %0d windows from edge %0d, not none", name, pulses, rose));
+    if (expected_rise >= 0 && (pulses != 1 || rose != expected_rise || fell - rose != WindowCycles))
+      fail($sformatf("%s: %0d windows from edge %0d to %0d, not one from %0d to %0d", name, pulses, rose, fell,
+                     expected_rise, expected_rise + WindowCycles));
+    step = 1'b0;
+    repeat (StepLatency) @(posedge clk);
   endtask
 
   task automatic search(input real offset, input bit by_enable, input string name);
@@ -229,6 +281,11 @@ module cal_sar_tb;
       interrupt(breaks[index], 1'b0, 30.0, -25.0);
       interrupt(breaks[index], 1'b1, -25.0, 30.0);
     end
+
+    // step held or pulsed near done; a step seen on edge 189 opens a window with done on edge 191
+    foreach (near_done[index])
+      step_near_done(near_done[index][0], near_done[index][1], near_done[index][2],
+                     $sformatf("step high from edge %0d to %0d", near_done[index][0], near_done[index][1]));
 
     // a restart while a window is open drops acquire at once
     for (int by_enable = 0; by_enable < 2; by_enable++) begin
