@@ -144,12 +144,11 @@ that the specification asks to be shown beside a row.
 
 .. include:: characteristics.rst
 
-The run of the table, ``signoff run signoff/estia.toml`` inside a clean-clone ``.ci/run`` on commit dd937a9,
-gave SIGNOFF OPEN. Every row of the specification was met in it. The rows of the project that it missed, all
-of them rows of the cancellation loop's two states, the supply rejection and the pedestal's margin, are
-listed with their reasons in ``signoff/pending``, and the planted fault ``ota_inputs_exchanged`` counts no
-catch there because its row fails without it. The transistor eye of 80.5 mV at ff_cold compares with the
-model's at the same corner (Model, below).
+The run of the table, ``signoff run signoff/estia.toml`` inside a clean-clone ``.ci/run`` on commit 17cdeec,
+gave SIGNOFF OPEN. Every row of the specification was met in it. The one row of the project that it missed,
+the supply rejection, is listed with its reason in ``signoff/pending``, and all four planted faults were
+caught. The transistor eye of 81.1 mV at ff_cold compares with the model's 81.3 mV at the same corner (Model,
+below).
 
 Calibration
 -----------
@@ -166,11 +165,13 @@ The trim DAC steers binary currents of a 0.5 uA unit into the converter's loads,
 unit either side of zero and the range is about +-50 mV at the output. Its step at every code, the offset
 before trim and the residual after the search are given by the model below.
 
-In the same run, the 48 calibration runs (12 mismatch samples at each corner) started from 0.03 to 25.0 mV
-of offset and ended within 6.03 mV, with the final code at least 12 codes from either rail. The search took
+In the same run, the 48 calibration runs (12 mismatch samples at each corner) started from 0.39 to 14.3 mV
+of offset and ended within 3.42 mV, with the final code at least 23 codes from either rail. The search took
 7.62 us from the release of rst_n in the testbench to done. After a step to 200 uA and back the offset
-reached 13.7 and 18.8 mV in two samples each, because the loop settles on its other state's offset after the
-step's window (Cancellation loop).
+stayed within 3.35 and 3.28 mV, because both states of the loop share one equilibrium (Cancellation loop).
+tia - vref moved by at most 0.673 mV when acquire fell at the end of the start-up wait, the outputs were
+within 2 mV of their final level at most 0.608 us after the step to 200 uA, and each step opened exactly one
+window.
 
 Cancellation loop
 -----------------
@@ -297,7 +298,7 @@ Each names its source in its footnote.
    :alt: output during runs of 72 ones and 72 zeros, and the eye of the whole record
 
    Runs of 72 identical digits in PRBS7 of 100 uA peak-to-peak at 200 uA, ff_cold, core extracted
-   (``droop``, clean-clone run on commit dd937a9).
+   (``droop``, clean-clone run on commit 17cdeec).
 
 .. figure:: noise.png
    :alt: input-referred noise density against frequency

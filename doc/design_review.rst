@@ -125,13 +125,14 @@ another run.
        lowers iin and leaves M1 in saturation through the step
      - ``calibration`` rows offset_light and offset_dark_return, 12 samples at each corner
      - offset_light at most 1.87 mV and offset_dark_return at most 1.95 mV in 48 runs (ss_hot, sample 4), met
-       on b080623; 13.7 and 18.8 mV in the clean-clone run on dd937a9, open since the adaptive corner (R22)
+       on b080623; 13.7 and 18.8 mV in the clean-clone run on dd937a9, open with the first adaptive corner
+       (R22); 3.35 and 3.28 mV in the clean-clone run on 17cdeec, met again
    * - R2. Core-to-replica mismatch spreads the dark pedestal by 14.8 uA sigma at ss_cold, so some samples
        leave regulation in the dark
      - serious
      - replica at one quarter instead of one eighth, and M3 four times wider in core and replica
      - ``calibration`` rows pedestal, pedestal_sigma and pedestal_margin
-     - dark cancellation current at least 17.4 uA (ff_cold, sample 8), sigma 6.9 to 8.9 uA, met; the lowest corner mean (30.5 uA at ff_cold) is 2.3 sigma above the 10 uA floor (run on commit b080623); the row pedestal_margin now holds each corner's mean less three sigma to that floor: -8.8 uA at ff_cold against 10 uA in the clean-clone run on dd937a9, open
+     - dark cancellation current at least 17.4 uA (ff_cold, sample 8), sigma 6.9 to 8.9 uA, met; the lowest corner mean (30.5 uA at ff_cold) is 2.3 sigma above the 10 uA floor (run on commit b080623); the row pedestal_margin now holds each corner's mean less three sigma to that floor: -8.8 uA at ff_cold against 10 uA in the clean-clone run on dd937a9, open; with the replica's sink at 146 uA, 22.2 uA at ff_cold (mean 46.8 uA, sigma 8.2 uA) in the clean-clone run on 17cdeec, met
    * - R3. M1 has 0.131 V of drain-source voltage and the booster load 0.163 V at ss_cold
      - serious
      - the level shift of R1; iin kept above the input sink's saturation by a new row
@@ -205,7 +206,7 @@ specification, the plan and a description of these changes, ran nothing, and rep
      - moderate
      - the pedestal's sigma is printed at every corner, and its mean less three sigma is held to the floor
      - ``calibration`` rows pedestal, pedestal_sigma and pedestal_margin
-     - as R2: the worst corner was 2.3 sigma above the floor; row pedestal_margin -8.8 uA at ff_cold in the clean-clone run on dd937a9, open
+     - as R2: row pedestal_margin -8.8 uA at ff_cold in the clean-clone run on dd937a9, open; 22.2 uA at ff_cold, the worst corner, in the clean-clone run on 17cdeec, met
    * - iin and tia fall at the fast and hot corners, which the plan checks only at ss_cold
      - moderate
      - the input node has its own row at every corner; the crossings were run
@@ -286,7 +287,7 @@ the entry names another run.
      - the loop tracks at 50 to 200 kHz, and while acquire is high it charges only the acquisition part of a
        split Cint for a corner of a few MHz (R22); the first cut degenerated the OTA's pair instead
      - ``dcloop_loop`` rows tracking_corner and acquisition_corner; ``droop`` rows droop and droop_errors
-     - tracking 52.5 to 195 kHz, met; acquisition 1.46 MHz at ss_hot in the dark, open; droop at most 4.21 % (ff_cold) with no bit error, met (``.ci/run`` on commit dd937a9)
+     - tracking 65.3 to 165 kHz and acquisition 2.87 to 6.25 MHz, met; droop at most 2.44 % (ff_cold) with no bit error, met (``.ci/run`` on commit 17cdeec)
    * - R13. The output common mode is 1.030 V at ss_hot and 200 uA against its 1.0 V floor
      - moderate
      - waits for the limiting amplifier, whose input must keep it
@@ -303,7 +304,7 @@ the entry names another run.
      - the light that arrives after calibration opens an acquisition window, which settles it before the
        judged periods
      - ``link`` figure wander_mv; ``calibration`` row acquisition
-     - judged periods within 0.84 mV at tt; acquisition up to 3.77 us against 1 us with mismatch, open (``.ci/run`` on commit dd937a9)
+     - judged periods within 0.86 mV at tt; acquisition at most 0.608 us with mismatch (ss_hot, sample 11), met (``.ci/run`` on commit 17cdeec)
    * - R16. An offset loop of a limiting amplifier closed through a 100 kHz low-pass acts as a 3 to 10 MHz
        high-pass
      - serious
@@ -376,10 +377,12 @@ names another run.
      - one OTA at one bias in both states, and the state changes only the capacitance that it charges. Cint
        is split: the acquisition part stays on the control node, and the tracking part joins it through a
        switch while tracking and is held at the control node's voltage by a follower while acquiring. The
-       follower's offset (at most 0.5 mV sigma) is the only state error, and the tracking loop removes it
+       follower's offset is the only state error, and the tracking loop removes it. The join switch closes on
+       ramps of about 0.25 us, and the follower runs at full current only from acquire's rise until the join
+       has closed
      - ``calibration`` rows state_step, offset_light and offset_dark_return, 12 samples at each corner;
        ``dcloop_startup`` row loop_startup; ``dcloop_adapt`` rows adapt_data_quiet_mismatch and adapt_steps
-     - state_step up to 11.9 mV (ss_cold, sample 10, 31 of 48 samples over 2 mV), offset_light 13.7 mV, offset_dark_return 18.8 mV, loop_startup 5.27 us at ff_cold and one detector edge during data at ss_cold sample 7 in the clean-clone run on dd937a9, all open with the degenerated OTA still in the top level; the split Cint (``dcloop_split``) met its own testbenches there but moved tia by 3.8 to 4.7 mV at ss_cold in a trial with 4 samples, so it is held beside the top level
+     - with the degenerated OTA, state_step up to 11.9 mV, offset_light 13.7 mV, offset_dark_return 18.8 mV, loop_startup 5.27 us and one detector edge during data in the clean-clone run on dd937a9, open; with the split Cint in the top level, state_step at most 0.673 mV (ss_cold, sample 10), offset_light at most 3.35 mV, offset_dark_return at most 3.28 mV, loop_startup at most 3.40 us, no detector edge during data and every step caught with 12 samples at ss_cold and ff_cold, in the clean-clone run on 17cdeec, met
    * - R23. Data at 1.25 Gb/s costs 20 to 30 minutes of simulation for each microsecond on the developers'
        machines. The link record extended by the 72-digit runs, the light step and the 400 uA peak-to-peak data
        did not finish at tt within an hour, so droop, acquisition and their bit errors were never judged
@@ -388,7 +391,7 @@ names another run.
        peak-to-peak data on the whole circuit and the detector live, and acquisition read from the light
        step that ``calibration`` already applies
      - ``droop`` rows droop and droop_errors; ``link_400`` row link_400_errors; ``calibration`` row acquisition
-     - droop at most 4.21 % (ff_cold) and no bit error in ``droop``, and no bit error in ``link_400`` at the four corners, met; acquisition up to 3.77 us against 1 us (ff_cold, sample 11), open, in the clean-clone run on dd937a9
+     - droop at most 2.44 % (ff_cold) and no bit error in ``droop``, no bit error in ``link_400`` at the four corners, and acquisition at most 0.608 us (ss_hot, sample 11), in the clean-clone run on 17cdeec, met
    * - R24. The rows loop_startup, ota_slew_down, offset_light and offset_dark_return were met before the
        adaptive corner and were moved to ``signoff/pending`` by it, and the exchanged-inputs fault could no
        longer count a catch because its row failed without the fault
@@ -397,7 +400,7 @@ names another run.
        row dropped
      - rows loop_startup, ota_slew_down, offset_light and offset_dark_return; the fault
        ``ota_inputs_exchanged`` on loop_startup
-     - not restored: loop_startup 5.27 us, ota_slew_down 1.70 V/us, offset_light 13.7 mV and offset_dark_return 18.8 mV in the clean-clone run on dd937a9, so the fault still counts no catch; all stay in ``signoff/pending``
+     - open in the clean-clone run on dd937a9; restored in the clean-clone run on 17cdeec: loop_startup at most 3.40 us, ota_slew_down at least 7.00 V/us, offset_light at most 3.35 mV and offset_dark_return at most 3.28 mV, and the fault ``ota_inputs_exchanged`` is caught, met
    * - R25. With one gm in both states the acquisition corner is a fixed multiple of the tracking corner.
        Raising the slowest acquisition case to 2 MHz takes the fastest from 4.1 to 5.6 and then 7.8 MHz,
        where the pole of the OTA's mirror near 15 MHz leaves 46 to 52 degrees of margin against 60
@@ -405,22 +408,22 @@ names another run.
      - a resistor in series with the acquisition part of Cint places a zero near the fast crossover, and the
        ratio of the two parts is chosen from the measured slowest case
      - ``loops`` row stability_cancel_fast; ``dcloop_loop`` row acquisition_corner
-     - 1.46 MHz at ss_hot in the dark with the degenerated OTA in the clean-clone run on dd937a9, open; ``dcloop_split`` gives 2.89 to 6.76 MHz on its own testbench in the same run, and at least 73.6 degrees where its loop gain was measured (design failure notes)
+     - 1.46 MHz at ss_hot in the dark with the degenerated OTA in the clean-clone run on dd937a9, open; with the split Cint, 0.3 pF on out and 0.3 pF with the follower's gates behind 15 kohm, 2.87 to 6.25 MHz and at least 74.7 degrees (ff_cold, 200 uA) in the clean-clone run on 17cdeec, met
    * - R26. An output cascode of 7.5 uA split into 40 to 50 units carries about 0.17 uA a unit. In weak
        inversion each unit's share errs by about 20 % (2.5 mV sigma at tia), and units sized to match in
        strong inversion have a transit frequency near 7 MHz, a pole inside the acquisition band
      - serious
-     - not used. The split Cint of R22 is taken instead, and its follower's offset is held to at most 0.5 mV
-       sigma, so that a 3-sigma step of 1.5 mV on the control node is under 1 uA at iin and 0.7 mV at tia
+     - not used. The split Cint of R22 is taken instead. Its follower's offset is judged by its effect on tia
+       in the whole circuit with mismatch, since the control node moves by several mV for each mV of tia
      - ``calibration`` row state_step
-     - state_step up to 11.9 mV with the degenerated OTA in the clean-clone run on dd937a9; the split Cint's follower gave -0.62 to 1.27 mV between the control node and the tracking part with 4 samples, but its join switch's edge moved tia by up to 4.7 mV, open
+     - state_step up to 11.9 mV with the degenerated OTA in the clean-clone run on dd937a9; with the split Cint and slow ramps on the join switch, at most 0.673 mV, and tia - vref moved by at most 1.43 mV after the window of the step to 200 uA (the follower's offset and its error near the control node's 0.25 V bottom at ss_cold), in the clean-clone run on 17cdeec, met
    * - R27. Two operating points show neither a switch's charge nor a follower's offset. An earlier attempt
        passed its block bench on operating points and then took 5.8 and 6.3 us to start up
      - serious
      - the change of state is judged on the whole circuit's transient with mismatch, as the largest move of
        tia - vref and of the control node after acquire falls, against the level before
      - ``calibration`` with 12 samples at each of tt, ss_cold, ss_hot and ff_cold
-     - the change of state is judged so in the clean-clone run on dd937a9: 11.9 mV at worst, open
+     - the change of state is judged so: 11.9 mV at worst in the clean-clone run on dd937a9, open; 0.673 mV at worst in the clean-clone run on 17cdeec, met
    * - R28. done comes 7.62 us after the release, so the link's 50 uA step 1.8 us later and the calibration's
        200 uA step fall inside a 2 us la_fast window. The outputs carry 47 to 190 mV until acquisition
        settles them, the fast correction follows part of it, and the 8 kHz tracking rate then holds 1 to 5 mV
@@ -439,17 +442,18 @@ names another run.
        where the whole circuit, with the detector and the window live, makes no bit error over that data and
        its 72-digit runs
      - ``link_400`` row link_400_errors
-     - no bit error at the four corners; eye 251 to 319 mV; the data opened one window at tt and at ff_cold, in the clean-clone run on dd937a9, met
+     - no bit error at the four corners; eye 276 to 332 mV; the data opened one window at tt, in the clean-clone run on 17cdeec, met
    * - R30. A window opened only on a rising edge of the detector seen while done was high, so a light step in
        the last 0.2 to 0.3 us of the search never opened one and was left to the tracking loop
      - moderate
      - a step that is high at the pin on edge 189 opens a window on edge 191, as done rises; later rising
-       edges open windows as before. Taken out again, because with the degenerated OTA the detector's output
-       can stay high through the search and the window at done then moved the calibrated offset
+       edges open windows as before. Taken out while the degenerated OTA's change of state could hold the
+       detector's output high through the search, and put back with the split Cint
      - the logic's self-checking testbench, ``logic`` row logic_bench, and the ``calibration`` row offset
      - with the change, failures 0 in ``signoff sim signoff/estia.toml logic`` on commit a6870d2 (151 with
-       the logic before it), but an offset of 18.5 mV at ss_cold sample 10 in the clean-clone run on 81451d6;
-       open until the loop has one equilibrium (design failure notes)
+       the logic before it), but an offset of 18.5 mV at ss_cold sample 10 in the clean-clone run on 81451d6
+       with the degenerated OTA; with the split Cint, logic failures 0 and an offset of at most 3.42 mV in the
+       clean-clone run on 17cdeec, met
    * - R31. In 5 of the 48 samples of ``calibration`` in the run on 3d9a948 (tt 10 and 11, ss_cold 10, ff_cold 10
        and 11), the outputs jumped by about 16 mV some 3 us after each light step while the light stayed
        constant. The loop's slow return from the acquisition equilibrium to the tracking one carried the
@@ -458,4 +462,4 @@ names another run.
      - serious
      - one equilibrium for both states (R22), and the windows opened after each light step are counted
      - ``calibration`` row windows_per_step, exactly one window after each step, 12 samples at every corner
-     - exactly one window after each step in 42 of 48 samples; 2 at tt sample 10 and 0 in others, in the clean-clone run on dd937a9, open
+     - exactly one window after each step in 42 of 48 samples in the clean-clone run on dd937a9, open; in all 48 samples in the clean-clone run on 17cdeec, met

@@ -150,8 +150,8 @@ cb5c70f, one run a corner, with the core extracted and the other blocks from the
 window's figure. The sensitivity from noise and interference is 17.5 to 21.1 uA, so the stretch row is missed
 at every corner. The model's eye at ff_cold (79.1 mV) is now close to the 79.6 mV of the transistor link
 testbench on commit b080623, against 82.1 mV before the loop's corner was in the pulse response. No error was
-counted in the seeded records. The droop testbench on transistors gives 2.46, 1.50, 1.34 and 4.21 % at tt,
-ss_cold, ss_hot and ff_cold against the model's 2.34, 1.67, 1.41 and 3.27 % (clean-clone run on dd937a9).
+counted in the seeded records. The droop testbench on transistors gives 2.08, 1.31, 1.46 and 2.44 % at tt,
+ss_cold, ss_hot and ff_cold against the model's 2.28, 1.60, 1.53 and 2.72 % (clean-clone run on 17cdeec).
 
 The worst calibration residual of about 7.6 mV, taken as an offset ahead of the decision, is worth 15 to
 19 uA more. It comes almost wholly from the comparator's offset at three times the 2 mV sigma limit, while the

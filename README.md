@@ -31,59 +31,56 @@ for a timed window after a step detector finds a step of the average light. At s
 ## Results
 
 Figures of the whole circuit on transistors, from the sign-off run of `signoff/estia.toml` inside a clean-clone
-`.ci/run` on commit dd937a9. The core is simulated from its drawn layout, extracted by Magic with capacitance
+`.ci/run` on commit 17cdeec. The core is simulated from its drawn layout, extracted by Magic with capacitance
 only, and every other block from its schematic with the estimated wire loads of `wires_top`. Note that
 signoff prints "on the schematic" on each row even then; its notes list the blocks that are simulated from
 their schematics, and the core is not among them. Figures marked model come from the Python model, whose
 parameters the same run simulated at each corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with 12 mismatch samples at each corner for the
-calibration rows. Every locked row was met. The verdict was SIGNOFF OPEN, not SIGNOFF PASS: the rows marked
-open below failed, and each stands in `signoff/pending` with its reason.
+calibration rows. Every locked row was met. The verdict was SIGNOFF OPEN, not SIGNOFF PASS: the row marked
+open below failed, and it stands in `signoff/pending` with its reason.
 
 | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Midband differential transimpedance | at least 54 dBohm | 58.35 dBohm | ff_cold | core extracted | met |
-| Bandwidth at -3 dB | at least 700 MHz (900 MHz stretch) | 1409 MHz | ss_hot | core extracted | met |
-| Input-referred noise, 1 MHz to 1 GHz | at most 1.5 uA | 0.961 uA | ss_hot, 200 uA | core extracted | met |
-| Output offset after calibration | at most 12 mV | 6.03 mV | ss_hot, sample 10 | core extracted | met |
-| Output offset before trim | printed | 0.03 to 25.0 mV | | core extracted | |
+| Midband differential transimpedance | at least 54 dBohm | 58.25 dBohm | ff_cold | core extracted | met |
+| Bandwidth at -3 dB | at least 700 MHz (900 MHz stretch) | 1427 MHz | ss_hot, 200 uA | core extracted | met |
+| Input-referred noise, 1 MHz to 1 GHz | at most 1.5 uA | 0.948 uA | ss_hot, dark | core extracted | met |
+| Output offset after calibration | at most 12 mV | 3.42 mV | ss_hot, sample 11 | core extracted | met |
+| Output offset before trim | printed | 0.39 to 14.3 mV | | core extracted | |
 | Calibration time | at most 10 us | 7.62 us | | core extracted | met |
 | Bit errors, one settling and two judged PRBS7 periods | 0 | 0 | every corner | core extracted | met |
-| Vertical eye, 100 uA peak-to-peak at 50 uA | at least 30 mV | 80.5 mV | ff_cold | core extracted | met |
-| Supply power | at most 12 mW at tt | 9.05 mW | tt | core extracted | met |
-| Phase margin, cancellation loop, tracking | at least 60 deg | 89.9 deg | ss_cold | core extracted | met |
-| Phase margin, cancellation loop, acquire high | at least 60 deg | 60.5 deg | ff_cold, 200 uA | core extracted | met |
-| Start-up settling | at most 5 us | 4.76 us | ff_cold, dark | core extracted | met |
-| Droop over 72 identical digits, 100 uA peak-to-peak at 200 uA | at most 10 % | 4.21 % | ff_cold | core extracted | met |
+| Vertical eye, 100 uA peak-to-peak at 50 uA | at least 30 mV | 81.1 mV | ff_cold | core extracted | met |
+| Supply power | at most 12 mW at tt | 9.43 mW | tt | core extracted | met |
+| Phase margin, cancellation loop, tracking | at least 60 deg | 89.9 deg | ss_hot, 200 uA | core extracted | met |
+| Phase margin, cancellation loop, acquire high | at least 60 deg | 74.7 deg | ff_cold, 200 uA | core extracted | met |
+| Start-up settling | at most 5 us | 3.49 us | ss_hot, dark | core extracted | met |
+| Droop over 72 identical digits, 100 uA peak-to-peak at 200 uA | at most 10 % | 2.44 % | ff_cold | core extracted | met |
 | Bit errors of the droop testbench | 0 | 0 | every corner | core extracted | met |
 | Bit errors, 400 uA peak-to-peak at 200 uA after a light step | 0 | 0 | every corner | core extracted | met |
-| Eye at 400 uA peak-to-peak | printed | 251 to 319 mV | | core extracted | |
-| Cancellation corner, tracking | 50 to 200 kHz | 52.5 to 195 kHz | ss_hot dark, ff_cold 200 uA | schematic | met |
-| Cancellation corner, acquire high | 2 to 10 MHz | 1.46 MHz | ss_hot, dark | schematic | open |
-| Change of state, tia - vref as acquire falls | at most 2 mV | 11.9 mV | ss_cold, sample 10 | core extracted | open |
-| Acquisition after a step to 200 uA | at most 1 us | 3.77 us | ff_cold, sample 11 | core extracted | open |
-| Windows opened by each light step | exactly 1 | 0 to 2 | tt, sample 10 | core extracted | open |
-| Offset at 200 uA after a 2 ns step | at most 12 mV | 13.7 mV | tt, sample 10 | core extracted | open |
-| Offset in the dark after the step back | at most 12 mV | 18.8 mV | ss_cold, sample 10 | core extracted | open |
-| Dark cancellation current, mean less three sigma | at least 10 uA | -8.83 uA | ff_cold | core extracted | open |
-| Supply ripple at the input, per 10 mV, 1 MHz to 1 GHz | at most 1.5 uA | 4.44 uA | ff_cold, 200 uA | core extracted | open |
-| Cancellation loop's own start-up | at most 5 us | 5.27 us | ff_cold, dark | schematic | open |
-| OTA slew, falling, acquire high | at least 2 V/us | 1.70 V/us | ff_cold | schematic | open |
-| Step detector, edges during data with 72-digit runs | 0 | 1 | ss_cold, sample 7 | schematic | open |
-| Step detector, light steps caught | 3 of 3 | 3 | every corner | schematic | met |
-| Model against transistors, midband transimpedance | at most 0.5 dB | 0.075 dB | ss_hot | model | met |
-| Noise at the decision, output noise to 10 GHz | printed | 1.22 to 1.47 uA | | model | |
-| Sensitivity at 1e-12 (stretch) | at most 15 uA | 20.5 uA | ss_hot | model | unmet, gates nothing |
-| Eye lost over 72 identical digits | printed | 1.4 to 3.3 % | | model | |
+| Eye at 400 uA peak-to-peak | printed | 276 to 332 mV | | core extracted | |
+| Cancellation corner, tracking | 50 to 200 kHz | 65.3 to 165 kHz | ss_hot dark, ff_cold 200 uA | schematic | met |
+| Cancellation corner, acquire high | 2 to 10 MHz | 2.87 to 6.25 MHz | ss_hot dark, ff_cold 200 uA | schematic | met |
+| Change of state, tia - vref as acquire falls | at most 2 mV | 0.673 mV | ss_cold, sample 10 | core extracted | met |
+| Acquisition after a step to 200 uA | at most 1 us | 0.608 us | ss_hot, sample 11 | core extracted | met |
+| Windows opened by each light step | exactly 1 | 1 | every sample | core extracted | met |
+| Offset at 200 uA after a 2 ns step | at most 12 mV | 3.35 mV | ss_hot, sample 11 | core extracted | met |
+| Offset in the dark after the step back | at most 12 mV | 3.28 mV | tt, sample 11 | core extracted | met |
+| Dark cancellation current, mean less three sigma | at least 10 uA | 22.2 uA | ff_cold | core extracted | met |
+| Supply ripple at the input, per 10 mV, 1 MHz to 1 GHz | at most 1.5 uA | 4.75 uA | ff_cold, 200 uA | core extracted | open |
+| Cancellation loop's own start-up | at most 5 us | 3.40 us | ss_hot, dark | schematic | met |
+| OTA slew, falling, acquire high | at least 2 V/us | 7.00 V/us | ss_cold | schematic | met |
+| Step detector, edges during data with 72-digit runs | 0 | 0 | every corner and sample | schematic | met |
+| Step detector, light steps caught | 3 of 3 | 3 | every corner and sample | schematic | met |
+| Model against transistors, midband transimpedance | at most 0.5 dB | 0.068 dB | ss_hot | model | met |
+| Noise at the decision, output noise to 10 GHz | printed | 1.21 to 1.47 uA | | model | |
+| Sensitivity at 1e-12 (stretch) | at most 15 uA | 20.4 uA | ss_hot | model | unmet, gates nothing |
+| Eye lost over 72 identical digits | printed | 1.5 to 2.7 % | | model | |
 
-The top level keeps the cancellation loop whose tracking state degenerates the OTA's pair, so its two states
-have two equilibria, and every open row of the loop above follows from that. A second cut with one OTA bias
-and a split Cint, `dcloop_split`, lands beside the top level with its own testbenches (`dcloop_split_loop` and
-`dcloop_split_startup`, met at the four corners in the same run: tracking 54.7 to 155 kHz, acquire high 2.89
-to 6.76 MHz, start-up 3.96 us), but in the whole circuit with 4 mismatch samples (working copies on commit
-ee358df, design failure notes) it moved tia by up to 4.7 mV when acquire fell and missed the offset at 200 uA
-at ss_cold, so it is not yet in the top level. The crossings of the ranges (`make crossings`) were not run
-again with the present loop. Every open case of the design reviews is listed with its reason in
+The cancellation loop has one OTA at one bias in both states and a split Cint, so its two states share one
+equilibrium: the rows that the first adaptive corner had lost are met again, with the new rows of the change
+of state, the acquisition and the windows. The supply rejection (4.75 uA, against 4.44 uA with the first
+adaptive corner) stays open with its recorded attempts. The crossings of the ranges (`make crossings`) were
+not run again with the present loop. Every open case of the design reviews is listed with its reason in
 `signoff/pending`. The design review is in `doc/design_review.rst`, the design failures met so far are in
 `doc/failures.rst`, and the crossings of the ranges in `doc/crossings.rst`.
 
@@ -100,15 +97,16 @@ with the packages of `requirements.txt`, a Python with the klayout module (`$PYT
 The test command is `make test`: pytest on the measurement code, the model and the datasheet's scripts, then
 `signoff run` on each configuration in `signoff/`. `.ci/run` installs what the project uses, builds the search
 logic's Verilator library (`make cosim`), draws the core (`make layout`) and runs `make test`. A whole
-`.ci/run` with an empty HOME on a clean clone of commit dd937a9 took 21 minutes on 8 cores and exited 0, with
-SIGNOFF PASS on `core.toml` and SIGNOFF OPEN on `estia.toml` (49 of 60 rows and 3 of 4 faults, every
-failure pending). The sign-off run of `estia.toml` took 19 minutes of it. Its slowest testbenches, by their
-longest single run, were `link_400` (5.9 minutes), `link` (4.9), `flow` (3.4), `droop` (2.2) and
-`calibration` (1.1, with 48 runs).
+`.ci/run` with an empty HOME on a clean clone of commit 17cdeec took 27 minutes on 8 cores and exited 0, with
+SIGNOFF PASS on `core.toml` and SIGNOFF OPEN on `estia.toml` (56 of 57 rows and 4 of 4 faults, the one
+failure pending). The sign-off run of `estia.toml` took 26 minutes of it (24 for the rows, 1.6 for the
+faults). Its slowest testbenches, by the longest single run read from the run folders' file times, were
+`link_400` (7.4 minutes), `link` (5.7), `dcloop_ota` (3.0), `droop` (2.8) and `flow` (1.7); `calibration`
+took 1.5 minutes a run, with 48 runs.
 
 The sign-off run of `estia.toml` includes three command testbenches besides the decks. `model` simulates the
 blocks at each corner and fits the model, `logic` runs the search logic's self-checking testbench and its reset
-test in Icarus Verilog, and `flow` runs the stock OpenROAD flow on the search logic (about 3 minutes).
+test in Icarus Verilog, and `flow` runs the stock OpenROAD flow on the search logic (about 2 minutes).
 
 | Target | Runs |
 |---|---|
