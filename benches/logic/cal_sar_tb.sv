@@ -101,6 +101,18 @@ module cal_sar_tb;
     else rst_n = 1'b1;
   endtask
 
+  // one clock edge of acquire: count a rise, note the edge of the first rise and fall, and mark an unknown level
+  task automatic count_acquire(input int edge_index, inout logic last, inout int pulses, inout int rose,
+                               inout int fell);
+    if (acquire === 1'b1 && last === 1'b0) begin
+      pulses++;
+      if (rose < 0) rose = edge_index;
+    end
+    if (acquire === 1'b0 && last === 1'b1 && fell < 0) fell = edge_index;
+    if (acquire !== 1'b0 && acquire !== 1'b1) pulses = 99;
+    last = acquire;
+  endtask
+
   // count the acquire pulses over some cycles, and the edges from the start to the first rise and fall
   task automatic watch_acquire(input int cycles, input int step_low_after, output int pulses, output int rose,
                                output int fell);
@@ -112,13 +124,7 @@ module cal_sar_tb;
     for (int edge_index = 1; edge_index <= cycles; edge_index++) begin
       @(posedge clk);
       #1;
-      if (acquire === 1'b1 && last === 1'b0) begin
-        pulses++;
-        if (rose < 0) rose = edge_index;
-      end
-      if (acquire === 1'b0 && last === 1'b1 && fell < 0) fell = edge_index;
-      if (acquire !== 1'b0 && acquire !== 1'b1) pulses = 99;
-      last = acquire;
+      count_acquire(edge_index, last, pulses, rose, fell);
       if (edge_index == step_low_after) step = 1'b0;
     end
   endtask
@@ -228,15 +234,9 @@ module cal_sar_tb;
       @(posedge clk);
       #1;
       if (edge_index == SearchCycles && done !== 1'b1) fail($sformatf("%s: done low on edge %0d", name, edge_index));
-      if (edge_index > AcquireFall) begin
-        if (acquire === 1'b1 && previous === 1'b0) begin
-          pulses++;
-          if (rose < 0) rose = edge_index;
-        end
-        if (acquire === 1'b0 && previous === 1'b1 && fell < 0) fell = edge_index;
-        if (acquire !== 1'b0 && acquire !== 1'b1) pulses = 99;
-      end
-      previous = acquire;
+      // the start-up window is left out, so only windows after it are counted
+      if (edge_index > AcquireFall) count_acquire(edge_index, previous, pulses, rose, fell);
+      else previous = acquire;
       step = edge_index >= first - 1 && edge_index < last;
     end
     if (expected_rise < 0 && pulses != 0)
