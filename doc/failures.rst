@@ -564,6 +564,17 @@ The pedestal's margin was 1.9 uA at ff_cold
     10 uA floor (``calibration``, working copy). The replica's input sink carries 146 uA in place of 150 uA,
     which raises the pedestal by about 15 uA at every corner, and the same samples gave 17.5 uA.
 
+The control node fell to 0.21 V at ss_cold after the pedestal rose
+    With the replica's sink at 146 uA the source carried about 270 uA at 200 uA and ss_cold, and the control
+    node sat at 0.205 V, where the follower's output cascode and sinks had too little voltage. Hold ended the
+    window 5.5 mV above the control node, the tracking loop then took about 3 us to return, and the
+    acquisition reached 1.22 us at ss_cold sample 3 (``calibration`` with 4 samples, ``signoff sim`` on a
+    working copy). The source is now W=120 on 0.9 kohm in place of W=96 on 1 kohm, which keeps the node near
+    0.25 V there (1.09 us), and the follower's sinks are twice as wide (W=400, cascodes W=200), which lowered
+    its error at 0.25 V from 1.74 to 1.07 mV in a plain ngspice test of the follower alone. With 12 samples at
+    ss_cold the acquisition was then at most 0.56 us, and 0.608 us at worst over the four corners in the
+    clean-clone run on 17cdeec.
+
 Gain stage level and supply ripple
 ----------------------------------
 
