@@ -257,10 +257,10 @@ filters' noise, not that of the latch while it decides.
 
 .. include:: model_figures.rst
 
-The sensitivity at a bit error ratio of 1e-12 from noise and interference is 10.2 to 13.6 uA peak-to-peak,
-within the 15 uA stretch goal. Taken with the worst calibration residual as a threshold offset it is 26 to
-31 uA. That residual is a bound from the comparator's offset limit, while the whole circuit on transistors
-calibrated to within 1.95 mV in every mismatch run.
+The sensitivity at a bit error ratio of 1e-12 from noise and interference is 16.8 to 20.4 uA peak-to-peak,
+so the 15 uA stretch goal is not met. Taken with the worst calibration residual as a threshold offset it is
+31.3 to 37.6 uA. That residual is a bound from the comparator's offset limit, while the whole circuit on
+transistors calibrated to within 3.42 mV in every mismatch run.
 
 Layout
 ------

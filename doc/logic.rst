@@ -140,8 +140,7 @@ edge 191, with done, if the synchronised step is high then.
 Step edges during the search open nothing by themselves: a step that is still high on edge 189 opens the
 window at done, and one that fell by then opens none. Because of the synchroniser, a step edge that reaches
 the pin after edge 189 is seen after done and opens a window as in the table. A low on rst_n or en clears acquire at
-once, also inside a window. In the present top level (``cells/estia.spice``) step is tied to vss, so acquire
-is high only during the start-up wait.
+once, also inside a window. In the top level, step is the output of the step detector (``stepdet``).
 
 Testbench
 ---------
